@@ -1,0 +1,108 @@
+Design review findings
+======================
+
+The plan of the negative inductor was reviewed before any cell was drawn, and a second reading of the plan and the specification added three cases (S1 to S3). Each finding below keeps its failing case, the fix that the project carries, and the test or run that covers it. Where the part is not built yet, the row names the step of the build order and the pending row (signoff/pending) that holds it open. Figures quoted from our own runs name the run.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A replica scaled by width trips 11 mV away from the 26/66 µm inverters. With a DC gain near 57, tank and port then rest at 0.97 V (tt) and 0.82 V (ff_cold) against a 1.54 V bias, and flatness at ff_cold goes from 13.4 % to 20.2 %.
+     - serious
+     - Each replica is built from the main inverters' unit finger. The sizer solves the DC point of every node. The supply bench prints tank and port against their bias nets.
+     - Partly. The pair bench prints each inverter's own trip point (pair.trip1_v, pair.trip2_v), the reference that the replicas must match. The replica cell, the sizer's DC solution and the supply bench are not built (steps 4 to 6, lubnis:sizer, lubnis:benches).
+   * - R2
+     - A 1 mA pulse into gate1 decays in 277 ns and one into the shared bias net in 474 ns, against 200 ns. Inverter 1's Miller capacitance puts about 2 pF on gate1 behind 50 kΩ.
+     - serious
+     - One decoupled bias net per filter. The sizer predicts the slowest pole and its port residue for every labelled net. The pulse bench measures against a pulse-free run and prints a fitted tail time constant.
+     - Not built (steps 4 and 5, lubnis:sizer, lubnis:benches, neg_inductor:spec:decay).
+   * - R3
+     - The first cut gives a tuning ratio of 1.47 at tt, 16 % flatness at tt, 22 % at ss_hot and q_min 2.8 at ff_cold. No symmetric plain-inverter point passed all three rows at all three corners.
+     - serious
+     - The sizer searches each inverter's width and the varactor share, prints worst-corner margins and fails on a negative one. The g_m lever and then a cascoded inverter 1 follow if no point closes.
+     - Not built (step 4, lubnis:sizer).
+   * - R4
+     - With inverter 1's NMOS at a third of its width the block is dead but linear, so large_signal passes (0.2 % against 10 %), and the trapezoidal large bench aborts.
+     - serious
+     - The fault is caught by q_band and by the g_m row of inverter_pair. The large-signal catch stays a listed miss.
+     - The g_m half runs now. The faults nfet_narrowed_inverter1 and nfet_narrowed_inverter2 (tests/faults/) narrow each NMOS to 8.68 µm, and `signoff run` catches them on pair_gm1 and pair_gm2 (1.65 mS at ss_hot against 2.5 mS). The q_band entry needs the zin bench (lubnis:fault:nfet_narrowed).
+   * - R5
+     - At 0.95 times the exact R boundary a stable load needs 1.15 µs to reach 1 %, so a 1 µs window cannot tell it from an unstable one.
+     - serious
+     - The stability grid judges each transient by the trend of its envelope over at least ten slowest time constants.
+     - Not built (step 3, lubnis:model, lubnis:stability-grid).
+   * - R6
+     - Fourteen samples of det(G + sC) on a circle give "unstable" for a stable circuit whose roots span eight decades, and a cross-check from the same samples agrees with the wrong answer.
+     - serious
+     - The nodal model's poles are the eigenvalues of its state matrix, and numpy computes them independently from the same matrices.
+     - Not built (step 4, lubnis:sizer).
+   * - R7
+     - Benches alone are 70 to 90 CPU minutes, which is 35 to 45 minutes on two cores before DRC and LVS.
+     - serious
+     - Budget on two cores. One ngspice process per bench and corner, a relaxed pulse step, CACE at tt on a reduced row set in CI, and stage times printed by CI.
+     - .ci/run prints the time of every stage (tests/stages.sh). The pinned two-core run of .ci/run on the commit that added inverter_pair is given in that change's note. The five benches and CACE are not built, so the budget that R7 worries about is not reached yet.
+   * - R8
+     - Q at 100 MHz is ill-conditioned (Re Z_in crosses zero there), so 25 fF of wiring moves it by 22 %, and the sizer's current was predicted at 1.65 V instead of the 1.553 V trip point.
+     - serious
+     - Compare |L_neg| at both ends, q_min and the supply current, predicted at the solved DC point.
+     - Not built (step 8, lubnis:model-agreement).
+   * - R9
+     - With a filter resistor removed the gate has no DC path, and the rows fail only because of where ngspice's fallback ramp stopped.
+     - moderate
+     - A 1 TΩ shunt on every node, and the supply bench prints each gate against its bias net.
+     - Partly. signoff/neg_inductor.toml sets rshunt=1e12 for every simulation. The supply bench and the hpf_resistor_open fault are not built (lubnis:benches, lubnis:fault:hpf_resistor_open).
+   * - R10
+     - The plan quoted 5.7 nH for the L boundary of the paper example, and the Routh entry changes sign at 5.849 nH.
+     - moderate
+     - The tests hold 5.85 nH and 12.07 Ω to 1 %.
+     - Not built (step 3, lubnis:paper-example).
+   * - R11
+     - |L_neg| spans 146 to 244 nH at ff_cold and 471 to 688 nH at ss_hot, so no antenna is stable at every corner, and the pulse bench recomputes its load per corner and cannot see it.
+     - moderate
+     - The datasheet states the antenna range that is stable at every corner, and the sizer reports the spread.
+     - Not built (steps 5 and 7, lubnis:benches, lubnis:views).
+   * - R12
+     - The block oscillates with the port open and when driven from 50 Ω through the fixture.
+     - moderate
+     - Every bench drives the port from an ideal source, and the datasheet warns against a 50 Ω instrument.
+     - Not built (step 5, lubnis:benches, and the stability study, lubnis:stability-grid).
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - case
+     - what we ran and found
+     - where it is held
+   * - S1
+     - The specification's supply range is 3.0 to 3.6 V, but all three corners run at 3.3 V, and g_m follows the supply because the inverters are not regulated.
+     - The case holds in direction and is smaller than stated. The stretch rows pair_gm1_supply_range and pair_gm2_supply_range of `signoff run` give, on the extracted inverter_pair, g_m from 3.43 mS at 3.3 V to 2.93 mS at 3.0 V at tt (14.6 % lower, where the case expected 23 %) and from 2.82 to 2.43 mS at ss_hot, below the 2.5 mS first-cut budget. g_m squared, which sets |L_neg|, falls 27 %.
+     - The stretch rows print it on every run. The block's binding figures at 3.0 and 3.6 V belong to the crossings run, whose pending row lubnis:crossings now names them.
+   * - S2
+     - Nothing in the specification fixes the filter at 50 kΩ and 3.5 MHz, yet the plan rules it out as a lever although it sets the decay mode.
+     - The case is right about the limits file, which has no filter row. Nothing was simulated, because the filter is not built.
+     - The sizer takes R_hpf and C_hpf as variables, starting from the paper's values and judged on every binding row with decay (pending row lubnis:sizer).
+   * - S3
+     - Mismatch is checked only through |L_neg| at 100 MHz, which hardly moves when a trip-point offset halves R_B and opens the flatness error.
+     - A 30-sample mismatch run of the pair bench at tt (`signoff sim signoff/neg_inductor.toml pair --samples 30`) gives a trip-point sigma of 1.1 mV for one 26/66 µm inverter. A one-finger replica has a quarter of the area, so about 2.2 mV, and the difference about 2.5 mV sigma. Times a gain of 50, that is 0.12 V sigma at tank or port, so the 12 mV case is a 5 sigma die and a 3 sigma die moves the tank by 0.4 V. The case holds.
+     - The Monte Carlo samples are judged on flatness, Q, tuning and decay against their binding limits (pending row lubnis:mc). Larger replicas or a slow DC servo are the fixes if samples fail.
+
+Changes to the plan
+-------------------
+
+The schematic reads its sizes from the design point at netlist time (xschem's tcleval), so the step that writes sizes into xschem/\*.sch is not needed. A resize is a change of design/neg_inductor.tcl alone, and tests/schematic.test shows a changed design point reaching the netlist.
+
+The schematic gives each transistor its total width and finger count, and every simulation runs with the option wnflag=1, so the kit's models bin by finger width. Without it a 26 µm, four-finger NMOS is binned as one 26 µm device, and the schematic then draws more current than the four 6.5 µm fingers that the layout extracts to.

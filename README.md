@@ -1,0 +1,52 @@
+# lubnis
+
+lubnis sizes, draws and signs off a grounded negative inductor for electrically small VHF receive antennas (20 to 200 MHz) on the SKY130 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5). The circuit is the gyrator of "A high-Q Tunable Grounded Negative Inductor for Small Antennas and Broadband Metamaterials" (NEWCAS 2015): two CMOS inverters in a ring, each input AC-coupled, with a varactor tank that the ring gyrates into a tunable negative inductance at the port. The specification is signoff/neg_inductor.limits.toml, a locked copy that the project never edits.
+
+The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring. Its sizes are the first cut of the design notes, kept in design/neg_inductor.tcl until the sizer writes that file. The schematic and the layout both read them from there.
+
+| pin | direction | description |
+|---|---|---|
+| gate1 | input | inverter 1 input |
+| tank | output | inverter 1 output, the tank node of the gyrator |
+| gate2 | input | inverter 2 input |
+| port | output | inverter 2 output, the negative-inductor terminal |
+| vdd | supply | 3.3 V, n tap ring of the nwell |
+| vss | ground | 0 V, p tap ring around both inverters |
+
+Each inverter is an nfet_g5v0d10v5 of 26 µm and a pfet_g5v0d10v5 of 66 µm, L = 1 µm, four fingers each. The cell is 654 µm² (the area that `signoff run` reports).
+
+## Commands
+
+    make        # builds the schematic netlist and the layout from the embedded design point, then runs signoff
+    make test   # unit tests, the build from source and signoff run, ending with 'N passed, N failed'
+
+`.ci/run` installs what CI needs and runs `make test` with an empty HOME.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: DRC (Magic and the kit's KLayout deck), LVS, extraction and the specification's rows at every corner |
+| Magic 8.3 | layout, through the kit's device generators |
+| xschem | schematics, netlisted headless into the LVS reference |
+| ngspice | benches |
+| netgen, KLayout | run by signoff |
+| tclsh 8.6 with tcllib | the tool and its tests |
+
+The kit is sky130A under $PDK_ROOT. `signoff` is a needed tool, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of what is not built or not met yet, which every CI run prints.
+
+CACE 2.13 comes from PyPI (the version that the package index serves), installed into a virtual environment under build/ once the datasheet benches exist.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| design/ | design points, written by the sizer once it exists |
+| xschem/ | schematics, symbols, xschemrc and the netlisting script |
+| layout/ | Magic Tcl scripts, one a cell |
+| benches/ | ngspice decks that signoff runs at each corner |
+| signoff/ | configuration, the locked limits copy and the pending list |
+| tests/ | tcltest suites, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ |
+| doc/ | design notes and the design review table |
+
+build/ holds everything that is built and is never committed.
