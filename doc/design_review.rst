@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the negative inductor was reviewed before any cell was drawn, and a second reading of the plan and the specification added three cases (S1 to S3). Each finding below keeps its failing case, the fix that the project carries, and the test or run that covers it. Where the part is not built yet, the row names the step of the build order and the pending row (signoff/pending) that holds it open. Figures quoted from our own runs name the run.
+The design review of the plan came before any cell was drawn, and a second reading of the plan and the specification added three cases (S1 to S3). Each finding below keeps its failing case, the fix that the project carries, and the test or run that covers it. Where the part is not built yet, the row names the step of the build order and the pending row (signoff/pending) that holds it open. Figures quoted from our own runs name the run.
 
 Findings of the first review
 ----------------------------

@@ -56,18 +56,33 @@ proc strip_x {centre l fingers index} {
     expr {$centre + ($index - $fingers / 2.0) * ($l + 0.29)}
 }
 
-# Via1 column on a contact strip; via1_draw widens the strip's metal 1.
-proc via1_column {x y1 y2} {
-    box values [expr {$x - 0.13}]um ${y1}um [expr {$x + 0.13}]um ${y2}um
-    sky130::via1_draw
+# Runs every even strip of a device out to a ring at y on metal 1 and
+# returns the x of the odd strips, the drains.
+proc source_strips {device l y} {
+    set fingers [dict get $device fingers]
+    lassign [dict get $device diffusion] x1 bottom x2 top
+    set drains {}
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x [strip_x [dict get $device x] $l $fingers $strip]
+        if {$strip % 2 == 0} {
+            rect m1 [expr {$x - 0.115}] [expr {min($y, $bottom)}] [expr {$x + 0.115}] [expr {max($y, $top)}]
+        } else {
+            lappend drains $x
+        }
+    }
+    return $drains
 }
 
+# via1_draw grows metal 1 and metal 2 around the via by their enclosures.
 proc via1_bar {x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     sky130::via1_draw
 }
 
-# Tap ring on centre lines x1 y1 x2 y2, with a metal 1 ring over its local interconnect.
+proc via1_column {x y1 y2} {
+    via1_bar [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
 # Tap ring on centre lines x1 y1 x2 y2: a 0.5 um tap, because the thick-oxide
 # marker that Magic grows around a narrower ring is off grid or under 0.6 um,
 # with contacts clear of the corners and a metal 1 ring on top.
@@ -199,36 +214,18 @@ foreach column $columns {
 
     # nmos sources down to the p tap ring, gate bar on top
     set nmos [dict get $column nmos]
-    set fingers [dict get $nmos fingers]
     lassign [dict get $nmos diffusion] x1 ndiff_bottom x2 ndiff_top
     lassign [dict get $nmos poly] px1 py1 px2 ngate_end
-    set ndrains {}
-    for {set strip 0} {$strip <= $fingers} {incr strip} {
-        set sx [strip_x [dict get $nmos x] $l $fingers $strip]
-        if {$strip % 2 == 0} {
-            rect m1 [expr {$sx - 0.115}] $ptap_bottom [expr {$sx + 0.115}] $ndiff_top
-        } else {
-            lappend ndrains $sx
-        }
-    }
+    set ndrains [source_strips $nmos $l $ptap_bottom]
     set ngate_bottom [expr {$ngate_end - 0.28}]
     set ngate_top [expr {$ngate_end - 0.05}]
     rect m1 [expr {$px1 + 0.02}] $ngate_bottom [expr {$px2 - 0.02}] $ngate_top
 
     # pmos sources up to the n tap ring, gate bar below
     set pmos [dict get $column pmos]
-    set fingers [dict get $pmos fingers]
     lassign [dict get $pmos diffusion] x1 pdiff_bottom x2 pdiff_top
     lassign [dict get $pmos poly] px1 pgate_end px2 py2
-    set pdrains {}
-    for {set strip 0} {$strip <= $fingers} {incr strip} {
-        set sx [strip_x [dict get $pmos x] $l $fingers $strip]
-        if {$strip % 2 == 0} {
-            rect m1 [expr {$sx - 0.115}] $pdiff_bottom [expr {$sx + 0.115}] $ntap_top
-        } else {
-            lappend pdrains $sx
-        }
-    }
+    set pdrains [source_strips $pmos $l $ntap_top]
     set pgate_bottom [expr {$pgate_end + 0.05}]
     set pgate_top [expr {$pgate_end + 0.28}]
     rect m1 [expr {$px1 + 0.02}] $pgate_bottom [expr {$px2 - 0.02}] $pgate_top
