@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs every stage of make test and ends with one line 'N passed, N failed'.
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build/tests

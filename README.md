@@ -1,8 +1,8 @@
 # lubnis
 
-lubnis sizes, draws and signs off a grounded negative inductor for electrically small VHF receive antennas (20 to 200 MHz) on the SKY130 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5). The circuit is the gyrator of "A high-Q Tunable Grounded Negative Inductor for Small Antennas and Broadband Metamaterials" (NEWCAS 2015): two CMOS inverters in a ring, each input AC-coupled, with a varactor tank that the ring gyrates into a tunable negative inductance at the port. The specification is signoff/neg_inductor.limits.toml, a locked copy that the project never edits.
+lubnis is a Tcl tool for sizing, drawing and signing off a grounded negative inductor for electrically small VHF receive antennas (20 to 200 MHz) on the SKY130 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5). The circuit is the gyrator of "A high-Q Tunable Grounded Negative Inductor for Small Antennas and Broadband Metamaterials" (NEWCAS 2015): two CMOS inverters in a ring, each input AC-coupled, with a varactor tank that the ring gyrates into a tunable negative inductance at the port. The specification is signoff/neg_inductor.limits.toml, a locked copy that the project never edits.
 
-The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring. Its sizes are the first cut of the design notes, kept in design/neg_inductor.tcl until the sizer writes that file. The schematic and the layout both read them from there.
+The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring. Its sizes are the first cut of the design notes, kept in design/neg_inductor.tcl until the sizer writes that file. The schematic and the layout both read them from there. The sizer, the other cells and the block's benches are not built yet, and signoff/pending lists them.
 
 | pin | direction | description |
 |---|---|---|
