@@ -6,7 +6,7 @@ inverter_pair holds the two transconductors of the gyrator. Inverter 1 drives th
 Layout
 ------
 
-layout/inverter_pair.tcl draws the cell with the kit's Magic device generators and reads the sizes from the design point, so the same script draws a resized or an unequal pair. The two PMOS sit side by side in one nwell, closed by an n tap ring on its edge, and the two NMOS sit below them. A p tap ring closes around all four devices. Both rings are 0.5 µm taps with metal 1 over their full length and contacts along every side.
+layout/inverter_pair.tcl draws the cell with the kit's Magic device generators and reads the sizes from the design point, so the same script draws a resized or an unequal pair, as long as the NMOS and PMOS of each inverter have the same number of fingers (it stops with an error otherwise). The two PMOS sit side by side in one nwell, closed by an n tap ring on its edge, and the two NMOS sit below them. A p tap ring closes around all four devices. Both rings are 0.5 µm taps with metal 1 over their full length and contacts along every side.
 
 The NMOS has its gate contacts at the top and the PMOS at the bottom, so the two gate bars face each other and are joined on metal 2. Every source strip runs straight out to its own ring on metal 1. The drains of each inverter are joined on metal 2, with vertical straps over the drain strips and a horizontal strap across each device.
 
@@ -54,4 +54,4 @@ A 30-sample mismatch run at tt (`signoff sim signoff/neg_inductor.toml pair --co
 Extraction
 ----------
 
-signoff extracts the cell with capacitance only (86 fF of wiring). We also ran it with wire resistance (parasitics = "rc"). Every row still holds there, but g_m falls by 4 % (2.70 mS at ss_hot). Most of that comes from a single resistor of 279 Ω that Magic's resistance extraction puts between the shared middle source strip of each PMOS and vdd. That strip is 0.23 µm metal 1 with 47 contacts along its 16.5 µm, about 10 Ω end to end, so we read the resistor as an artefact of how a terminal shared by two fingers is attached. We sign off with capacitance alone until the whole block is drawn, and look at the resistance extraction again there.
+signoff extracts the cell with capacitance only (86 fF of wiring). We also ran it with wire resistance (parasitics = "rc"). Every row still holds there, but g_m falls by 4 % (2.70 mS at ss_hot). The largest resistance we found in that netlist is a single resistor of 279 Ω that Magic's resistance extraction puts between the shared middle source strip of each PMOS and vdd. That strip is 0.23 µm metal 1 with 47 contacts along its 16.5 µm, about 10 Ω end to end, so we read the resistor as an artefact of how a terminal shared by two fingers is attached. We sign off with capacitance alone until the whole block is drawn, and look at the resistance extraction again there.
