@@ -3,9 +3,23 @@ PDK ?= sky130A
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 DESIGN = design/neg_inductor.tcl
 
-.PHONY: all schematic layout signoff unit test clean
+CORNERS = tt ff_cold ss_hot
+TABLES = $(foreach corner,$(CORNERS),$(foreach device,nfet_g5v0d10v5 pfet_g5v0d10v5 varactor,build/tables/$(device)_$(corner).tsv))
+
+.PHONY: all tables reduced-tables schematic layout signoff unit test clean
 
 all: signoff
+
+# TABLES
+tables: $(TABLES)
+
+$(TABLES) &: bin/lubnis lib/lubnis/tables.tcl lib/lubnis/spec.tcl signoff/neg_inductor.limits.toml
+	bin/lubnis tables --out build/tables
+
+# The reduced tables under tests/cases are committed; this rewrites them.
+reduced-tables:
+	bin/lubnis tables --corners tt --grid coarse --out build/reduced
+	cp build/reduced/*.tsv tests/cases/tables/
 
 # SCHEMATIC
 schematic: build/xschem/inverter_pair.spice
@@ -24,7 +38,7 @@ signoff: schematic layout
 	signoff run signoff/neg_inductor.toml
 
 # TESTS
-unit:
+unit: tables
 	tclsh tests/all.tcl
 
 test:

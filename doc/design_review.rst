@@ -19,7 +19,7 @@ Findings of the first review
      - A replica scaled by width trips 11 mV away from the 26/66 µm inverters. With a DC gain near 57, tank and port then rest at 0.97 V (tt) and 0.82 V (ff_cold) against a 1.54 V bias, and flatness at ff_cold goes from 13.4 % to 20.2 %.
      - serious
      - Each replica is built from the main inverters' unit finger. The sizer solves the DC point of every node. The supply bench prints tank and port against their bias nets.
-     - Partly. The pair bench prints each inverter's own trip point (pair.trip1_v, pair.trip2_v), the reference that the replicas must match. The replica cell, the sizer's DC solution and the supply bench are not built (steps 4 to 6, lubnis:sizer, lubnis:benches).
+     - Partly. The pair bench prints each inverter's own trip point (pair.trip1_v, pair.trip2_v), the reference that the replicas must match. The tables' trip point, on which the sizer's DC solution will stand, is within 1 mV of a DC sweep of inverter_pair at the three corners (tests/tables.test, tables-7.4). The replica cell, the sizer's DC solution and the supply bench are not built (steps 4 to 6, lubnis:sizer, lubnis:benches).
    * - R2
      - A 1 mA pulse into gate1 decays in 277 ns and one into the shared bias net in 474 ns, against 200 ns. Inverter 1's Miller capacitance puts about 2 pF on gate1 behind 50 kΩ.
      - serious
@@ -75,6 +75,56 @@ Findings of the first review
      - moderate
      - Every bench drives the port from an ideal source, and the datasheet warns against a 50 Ω instrument.
      - Not built (step 5, lubnis:benches, and the stability study, lubnis:stability-grid).
+
+Findings of the later rounds
+----------------------------
+
+The second round reviewed the cascoded form with a tank servo and the third the tank-hold form. Their cases are in the design review of the negative-inductor plan (its second and third rounds), and the project holds them as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - With inverter 1's NMOS at a third of its width the servo re-centres it, so q_band does not fail, and a patch on the shared unit finger moves the replica with it.
+     - serious
+     - The patch names one main-inverter instance, and the pair rows hold each inverter's g_m.
+     - Partly. nfet_narrowed_inverter1 and nfet_narrowed_inverter2 patch one inverter each of inverter_pair and fail pair_gm1 and pair_gm2. The drawn cascoded form is not built (lubnis:fault:nfet_narrowed).
+   * - R14
+     - A 200-point sizer search takes 45 to 170 minutes on two cores.
+     - serious
+     - The design point is committed as a generated source, and CI runs `lubnis size --check` on it.
+     - Not built (lubnis:sizer).
+   * - R15
+     - The NMOS cascode sits at V_SB = 0.84 V, where tables without a V_SB axis misplace source_n1 by more than its 0.1 to 0.2 V margin.
+     - moderate
+     - V_SB is a table axis, and the sizer's source nodes are checked against an ngspice operating point to 20 mV.
+     - Partly. The transistor tables carry V_SB from 0 to 1.5 V in 0.25 V steps, with g_mb and csb, and tables-8 compares points at V_SB = 0.5 V with an operating point and an AC run (doc/tables.rst). The sizer's DC-point comparison is not built (lubnis:sizer).
+   * - R16
+     - 100 fC kicks small nets by volts, so the linear decay predictor misreads them, and a servo capacitor node had not decayed within 1 µs.
+     - moderate
+     - Nets whose linear kick exceeds 50 mV are predicted by a short ngspice transient, and every decoupled node is pulsed.
+     - Not built (lubnis:sizer, lubnis:benches).
+   * - R17
+     - One hpf cell cannot hold two filter values, and a patch on it opens both resistors.
+     - moderate
+     - Two cells, hpf_gate1 and hpf_gate2, and a fault that opens one named resistor.
+     - Not built (lubnis:layout, lubnis:fault:hpf_resistor_open).
+   * - R18
+     - Over 200 mismatch samples the tank sits 174 mV sigma from bref, and the worst sample gives a tuning ratio of 1.464, while the first 30 seeds pass.
+     - serious
+     - Keep the tank's DC spread off the varactor or cut inverter 1's offset, and keep the worst seeds as fixed cases.
+     - Not built (lubnis:sizer, lubnis:mc). The varactor table has a well-bias axis, so the sizer can see how the varactor's bias moves its capacitance.
+   * - R19
+     - Pulse and Monte Carlo runs overrun the two-core budget.
+     - serious
+     - One shared pulse-free reference a corner and vtune end, pinned ngspice threads, budgets from measured times.
+     - Not built (lubnis:benches, lubnis:mc). The tables run one single-threaded ngspice a corner, and .ci/run prints their stage time.
 
 Cases of the second reading
 ---------------------------

@@ -28,6 +28,11 @@ count() {
     fi
 }
 
+# TABLES
+# The unit tests read these, so a failed build leaves their tests failing too.
+timed tables make tables
+count $? tables
+
 # UNIT TESTS
 # Each tcltest case counts once; a run that prints no totals counts as one failure.
 timed unit tclsh tests/all.tcl

@@ -1,0 +1,101 @@
+Device tables
+=============
+
+`lubnis tables` characterises nfet_g5v0d10v5, pfet_g5v0d10v5 and the PMOS varactor at each corner of the specification, and lib/lubnis/lookup.tcl serves the tables to the model and the sizer. Each corner is one ngspice deck run by one single-threaded process, with the same model files that signoff includes for that corner, and the corners run in parallel up to the core count. `make tables` writes build/tables/DEVICE_CORNER.tsv, and the tables are never committed. The reduced tables under tests/cases/tables come from `make reduced-tables` and carry their generator in the header.
+
+Transistors
+-----------
+
+Each length has one instance of a single finger, 6.5 µm for the NMOS and 16.5 µm for the PMOS, the finger of both inverters. Its junctions are those of an inner finger, whose source and drain strips (0.29 µm) are each shared with a neighbour: AD = AS = 0.145 W and PD = PS = W + 0.29 µm. This is what Magic extracts for the middle finger of a generated three-finger device (tables-10.1). An outer strip of a real device adds half a strip more. Every simulation runs with wnflag=1, as the benches do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - values
+   * - vgs
+     - 0 to 3.6 V in 50 mV steps
+   * - vds
+     - 0 to 0.2 V in 50 mV steps, 0.3 to 0.6 V in 0.1 V steps, 0.8 to 3.6 V in 0.2 V steps
+   * - vsb
+     - 0 to 1.5 V in 0.25 V steps
+   * - l
+     - 0.5, 0.6, 0.8, 1, 1.5, 2, 3 and 4 µm
+
+The voltages of the PMOS table are source-referred magnitudes, so both tables read alike, and vsb is the reverse body bias of either device. The grid runs to 3.6 V so that the 3.6 V crossings stay inside it. Every figure is per µm of width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - figure
+     - unit
+   * - id, gm, gds, gmb
+     - drain current and its derivatives in V_GS, V_DS and V_BS
+     - A/µm, S/µm
+   * - cgg
+     - gate capacitance with every other terminal at AC ground, overlaps included
+     - F/µm
+   * - cgd, cgs
+     - gate to drain and gate to source, overlaps included
+     - F/µm
+   * - cdb, csb
+     - drain to bulk and source to bulk, junction included
+     - F/µm
+   * - cdd, css
+     - total capacitance of the drain and of the source
+     - F/µm
+   * - vth, vdsat
+     - the model's threshold and saturation voltage at the point
+     - V
+
+The model reports its small-signal figures at its inner nodes, and the source and drain strip resistance of the kit's model (about 10 Ω per NMOS finger and 13 Ω per PMOS finger) sits outside them. The tables keep the model's figures. At the terminals g_m, g_ds and g_mb are 0.4 to 0.7 % lower and css up to 1.4 % lower at the eight points of tables-8 (an AC run of each point at 1 MHz), while every figure matches an operating point at the same bias to better than 0.001 %.
+
+Varactor
+--------
+
+The varactor is a pfet_g5v0d10v5 finger of 20 µm with drain and source at vtune, bulk at vdd and the gate on the tank. Its table has two voltage axes, because the well bias moves the threshold: vgs = V(tank) - V(vtune) from -3.3 to 3.3 V in 0.1 V steps and vbs = V(vdd) - V(vtune) from 0 to 3.6 V in 0.6 V steps, at L = 0.5, 1, 2 and 4.1 µm. At each point an AC run at 100 MHz gives the gate admittance, and the table holds its series form: c, the series capacitance per µm² of gate, and r, the series resistance times the gate area (Ω µm²).
+
+With the tank at 1.55 V and a 4.1 µm finger, c is 2.76 fF/µm² at vtune 3.3 V and 0.63 fF/µm² at vtune 0 V, a ratio of 4.4 at tt and at ss_hot (build/tables from `make tables`). In strong inversion c is 2.88 fF/µm², 2 % under the oxide's 2.94 fF/µm² (tables-9.2). Note that the kit's model is quasi-static (acnqsmod and rgatemod are 0), so r holds only the strip and body resistance of the model, about 5.5 Ω per finger whatever its length, and not the resistance of the channel. The sizer must add the channel's part.
+
+Lookups
+-------
+
+A lookup interpolates linearly in every axis and fails outside the grid, because the tables are never extrapolated. The reader checks every value and the completeness of the grid, so a garbled line, a missing column or a hole fails with its line number.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - answer
+   * - `lubnis lookup TABLE vgs=V vds=V vsb=V l=UM`
+     - every figure at the point
+   * - `lubnis lookup TABLE gm_id=S/A l=UM [vds=V] [vsb=V]`
+     - the V_GS on the strong-inversion side where g_m/I_D meets the target, with current density, g_m/g_ds, C_gg/g_m and f_T (vds 1.65 V and vsb 0 unless given)
+   * - `lubnis trip NMOS PMOS wn=UM wp=UM ln=UM lp=UM vdd=V`
+     - the inverter's trip point, where input and output are equal
+
+The trip point of inverter 1 from the tables is within 1 mV of a DC sweep of the inverter_pair schematic at every corner (tables-7.4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tables (V)
+     - DC sweep (V)
+   * - tt
+     - 1.5551
+     - 1.5547
+   * - ff_cold
+     - 1.5283
+     - 1.5282
+   * - ss_hot
+     - 1.5811
+     - 1.5803
+
+In strong inversion the linear interpolation holds the current density to 0.2 % (L = 1 µm, V_GS = 1.3 V, tt). At g_m/I_D = 10 S/A the answer's current density is 1.4 % above an operating point at the returned V_GS, and the g_m/I_D there is 10.15 S/A (tables-6.6 holds both to 3 %). The 50 mV steps are coarse for the exponential current of weak inversion, so queries above about 12 S/A are less accurate.
+
+Run time
+--------
+
+On two cores (`taskset -c 0,1 make tables`) each corner's ngspice run takes about 11 s, and the three corners with their tables take about 40 s in all. The tables stage of .ci/run prints its time.

@@ -2,7 +2,7 @@
 
 lubnis is a Tcl tool for sizing, drawing and signing off a grounded negative inductor for electrically small VHF receive antennas (20 to 200 MHz) on the SKY130 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5). The circuit is the gyrator of "A high-Q Tunable Grounded Negative Inductor for Small Antennas and Broadband Metamaterials" (NEWCAS 2015): two CMOS inverters in a ring, each input AC-coupled, with a varactor tank that the ring gyrates into a tunable negative inductance at the port. The specification is signoff/neg_inductor.limits.toml, a locked copy that the project never edits.
 
-The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring. Its sizes are the first cut of the design notes, kept in design/neg_inductor.tcl until the sizer writes that file. The schematic and the layout both read them from there. The sizer, the other cells and the block's benches are not built yet, and signoff/pending lists them.
+The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring. Its sizes are the first cut of the design notes, kept in design/neg_inductor.tcl until the sizer writes that file. The schematic and the layout both read them from there. The first step of the tool is built too: `lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). The model, the sizer, the other cells and the block's benches are not built yet, and signoff/pending lists them.
 
 | pin | direction | description |
 |---|---|---|
@@ -18,9 +18,18 @@ Each inverter is an nfet_g5v0d10v5 of 26 µm and a pfet_g5v0d10v5 of 66 µm, L =
 ## Commands
 
     make        # builds the schematic netlist and the layout from the embedded design point, then runs signoff
-    make test   # unit tests, the build from source and signoff run, ending with 'N passed, N failed'
+    make test   # tables, unit tests, the build from source and signoff run, ending with 'N passed, N failed'
 
 `.ci/run` installs what CI needs and runs `make test` with an empty HOME.
+
+The tool is bin/lubnis.
+
+| command | does |
+|---|---|
+| `lubnis tables [--corners A,B] [--out DIR]` | g_m/I_D tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 and the varactor table, one ngspice run a corner (`make tables` writes build/tables) |
+| `lubnis lookup TABLE vgs=V vds=V vsb=V l=UM` | every figure of a table at a point, interpolated |
+| `lubnis lookup TABLE gm_id=S/A l=UM` | the bias and figures at a g_m/I_D |
+| `lubnis trip NMOS PMOS wn=UM wp=UM ln=UM lp=UM vdd=V` | an inverter's trip point from the tables |
 
 ## Tools
 
@@ -31,7 +40,7 @@ Each inverter is an nfet_g5v0d10v5 of 26 µm and a pfet_g5v0d10v5 of 66 µm, L =
 | xschem | schematics, netlisted headless into the LVS reference |
 | ngspice | benches |
 | netgen, KLayout | run by signoff |
-| tclsh 8.6 with tcllib | the tool and its tests |
+| tclsh 8.6 with tcllib | the tool and its tests (tcllib's csv reads the tables) |
 
 The kit is sky130A under $PDK_ROOT. `signoff` is a needed tool, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of what is not built or not met yet, which every CI run prints.
 
@@ -41,12 +50,14 @@ CACE 2.13 comes from PyPI (the version that the package index serves), installed
 
 | folder | contents |
 |---|---|
+| bin/ | lubnis, the command |
+| lib/lubnis/ | the Tcl package: design points, corners, tables and lookups |
 | design/ | design points, written by the sizer once it exists |
 | xschem/ | schematics, symbols, xschemrc and the netlisting script |
 | layout/ | Magic Tcl scripts, one a cell |
 | benches/ | ngspice decks that signoff runs at each corner |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | tests/ | tcltest suites, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ |
-| doc/ | design notes and the design review table |
+| doc/ | design notes (inverter_pair, tables) and the design review table |
 
 build/ holds everything that is built and is never committed.
