@@ -101,15 +101,12 @@ proc lubnis::tables::segments {values} {
     set step {}
     foreach value [lrange $values 1 end] {
         set difference [grid_value [expr {$value - $previous}]]
-        if {$step ne {} && $difference != $step} {
+        if {$step eq {}} {
+            set step $difference
+        } elseif {$difference != $step} {
             lappend segments [list $first $previous $step]
             set first $value
             set step {}
-        } elseif {$step eq {}} {
-            if {$first ne $previous} {
-                error "segments: cannot split $values"
-            }
-            set step $difference
         }
         set previous $value
     }
@@ -146,8 +143,9 @@ proc lubnis::tables::device_line {device index nodes length} {
 # cgd, cgs, cbd and cbs are charge derivatives, negative for a capacitor.
 proc lubnis::tables::figures {device index} {
     variable finger
+    variable parameters
     set width [dict get $finger $device]
-    foreach name {id gm gds gmbs cgg cgs cgd cdd css cbd cbs capbd capbs cgso cgdo cgbo vth vdsat} {
+    foreach name $parameters {
         set $name [parameter $device $index $name]
     }
     set prefix [string index $device 0]$index
@@ -391,20 +389,6 @@ proc lubnis::tables::column {path number names name} {
     return $found
 }
 
-proc lubnis::tables::vector_names {lengths} {
-    variable devices
-    variable parameters
-    set names {}
-    foreach device $devices {
-        for {set index 1} {$index <= [llength $lengths]} {incr index} {
-            foreach name $parameters {
-                lappend names [parameter $device $index $name]
-            }
-        }
-    }
-    return $names
-}
-
 proc lubnis::tables::varactor_rows {log grid} {
     variable finger
     variable frequency
@@ -462,10 +446,10 @@ proc lubnis::tables::text {header columns units rows} {
     return [join $lines \n]\n
 }
 
-proc lubnis::tables::header_fields {table device name corner kit generator grid} {
+proc lubnis::tables::header_fields {table name corner kit generator} {
     variable finger
     variable frequency
-    set width [dict get $finger $device]
+    set width [dict get $finger $table]
     set junction [junctions $width]
     set fields [list table $table generator $generator kit $kit corner $name \
         process [dict get $corner process] temp_c [dict get $corner temp] \
@@ -479,9 +463,9 @@ proc lubnis::tables::header_fields {table device name corner kit generator grid}
             figures "series C per gate area and series R times gate area of 1/Y at the gate" \
             axes {vgs vbs l}
     } else {
-        lappend fields device $device \
+        lappend fields device $table \
             voltages "source-referred magnitudes, vsb is the reverse body bias" \
-            figures "per um of width; cdb and csb to the bulk; cdd and css are each node's total" \
+            figures "per um of width, cdb and csb to the bulk, cdd and css the total of each node" \
             axes {vgs vds vsb l}
     }
     return $fields
@@ -575,11 +559,11 @@ proc lubnis::tables::main {root arguments} {
             set rows [transistor_rows [file join $folder mos.txt] $grid]
             foreach device $devices {
                 lappend tables [file join $out ${device}_$name.tsv] \
-                    [text [header_fields $device $device $name $corner $kit $generator $grid] \
+                    [text [header_fields $device $name $corner $kit $generator] \
                         $columns $units [dict get $rows $device]]
             }
             lappend tables [file join $out varactor_$name.tsv] \
-                [text [header_fields varactor varactor $name $corner $kit $generator $grid] \
+                [text [header_fields varactor $name $corner $kit $generator] \
                     $varactor_columns $varactor_units [varactor_rows [dict get $result log] $grid]]
         } on error message {
             lappend failures "$name: $message (logs in $folder)"
