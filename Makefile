@@ -16,7 +16,7 @@ tables: $(TABLES)
 $(TABLES) &: bin/lubnis lib/lubnis/tables.tcl lib/lubnis/spec.tcl signoff/neg_inductor.limits.toml
 	bin/lubnis tables --out build/tables
 
-# The reduced tables under tests/cases are committed; this rewrites them.
+# Rewrites the committed reduced tables under tests/cases.
 reduced-tables:
 	bin/lubnis tables --corners tt --grid coarse --out build/reduced
 	cp build/reduced/*.tsv tests/cases/tables/

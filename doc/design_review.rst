@@ -79,7 +79,7 @@ Findings of the first review
 Findings of the later rounds
 ----------------------------
 
-The second round reviewed the cascoded form with a tank servo and the third the tank-hold form. Their cases are in the design review of the negative-inductor plan (its second and third rounds), and the project holds them as follows.
+The second round of the design review worked cases on a stand-in of the cascoded form with a tank servo, and the third on the netlist of the tank-hold form. Their cases are in the design review of the negative-inductor plan (its second and third rounds), and the project holds them as follows.
 
 .. list-table::
    :header-rows: 1

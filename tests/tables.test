@@ -654,4 +654,4 @@ namespace eval lubnis::test::tables {
 
     cleanupTests
 }
-if {![info exists ::keep]} { namespace delete lubnis::test::tables }
+namespace delete lubnis::test::tables

@@ -97,7 +97,6 @@ proc lubnis::lookup::load {path} {
     set grid [dict create]
     set stride 1
     set strides {}
-    set size 1
     foreach axis $axes {
         set values [lsort -real [lmap key [array names axis_values $axis,*] {
             string range $key [string length $axis,] end
@@ -114,6 +113,7 @@ proc lubnis::lookup::load {path} {
         set stride [expr {$stride * [llength $values]}]
     }
     set size $stride
+
     # VALUES
     foreach figure $figures {
         set data($figure) [lrepeat $size {}]
@@ -135,12 +135,12 @@ proc lubnis::lookup::load {path} {
     if {[array size filled] != $size} {
         error "$path: [array size filled] rows for a grid of $size points"
     }
-    set packed [dict create]
+    set columns_data [dict create]
     foreach figure $figures {
-        dict set packed $figure $data($figure)
+        dict set columns_data $figure $data($figure)
     }
     dict create path $path header $header axes $axes grid $grid strides $strides \
-        figures $figures data $packed
+        figures $figures data $columns_data
 }
 
 proc lubnis::lookup::header {table key} {
