@@ -93,9 +93,9 @@ The trip point of inverter 1 from the tables is within 1 mV of a DC sweep of the
      - 1.5811
      - 1.5803
 
-In strong inversion the linear interpolation holds the current density to 0.2 % (L = 1 µm, V_GS = 1.3 V, tt). At g_m/I_D = 10 S/A the answer's current density is 1.4 % above an operating point at the returned V_GS, and the g_m/I_D there is 10.15 S/A (tables-6.6 holds both to 3 %). The 50 mV steps are coarse for the exponential current of weak inversion, so queries above about 12 S/A are less accurate.
+At g_m/I_D = 10 S/A (L = 1 µm, tt) the answer's current density is 1.4 % above an operating point at the returned V_GS, and the g_m/I_D there is 10.15 S/A (the operating point of tables-6.6, which holds both to 3 %). In weak inversion one 50 mV step spans a factor of about three in current, so queries there are coarser. None above 10 S/A was compared.
 
 Run time
 --------
 
-On two cores (`taskset -c 0,1 make tables`) each corner's ngspice run takes about 11 s, and the three corners with their tables take about 40 s in all. The tables stage of .ci/run prints its time.
+In .ci/run pinned to two cores, each corner's ngspice run took 10 to 11 s and the tables stage 38 s in all. The stage prints its time on every run.
