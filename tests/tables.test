@@ -278,6 +278,10 @@ namespace eval lubnis::test::tables {
         spoiled varactor
     } -match glob -result {1 {*no table written: tt: varactor: 68 bias points, expected 69*} {}}
 
+    test tables-2.9 {a garbled varactor row writes no table} -body {
+        spoiled varactor_garble
+    } -match glob -result {1 {*no table written: tt: varactor row has a field that is not a number: varactor_row * nan *} {}}
+
     # REDUCED TABLES
     # The committed tables under tests/cases come from their generator.
     test tables-3.1 {the reduced tables are what their generator writes now} -body {

@@ -3,6 +3,7 @@ package require csv
 namespace eval lubnis::lookup {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE](?:-[0-9]{1,3}|\+?[0-9]{1,2}))?}
     variable row "^${number}(?:\t${number})*\$"
+    variable spaced "^\\s*${number}(?:\\s+${number})*\\s*\$"
 }
 
 # Reads a table that lubnis tables wrote. Every value is checked, and the

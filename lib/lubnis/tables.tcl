@@ -1,3 +1,5 @@
+# Rows are checked with the number pattern of lookup.tcl, which is sourced
+# beside this file.
 namespace eval lubnis::tables {
     variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
     variable finger {nfet_g5v0d10v5 6.5 pfet_g5v0d10v5 16.5 varactor 20.0}
@@ -360,7 +362,7 @@ proc lubnis::tables::transistor_rows {path grid} {
         if {$size != [llength $names]} {
             error "$path:$number: $size fields under [llength $names] names"
         }
-        if {![regexp {^[-+0-9.eE \t]+$} $line]} {
+        if {![regexp $::lubnis::lookup::spaced $line]} {
             error "$path:$number: a field is not a number"
         }
         lassign [lmap position $bias {lindex $line $position}] vgs vds body
@@ -407,10 +409,8 @@ proc lubnis::tables::varactor_rows {log grid} {
         if {[llength $fields] != 2 + 2 * [llength $lengths]} {
             error "varactor row has [llength $fields] fields: $line"
         }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "varactor row has $field, not a number: $line"
-            }
+        if {![regexp $::lubnis::lookup::spaced [join $fields]]} {
+            error "varactor row has a field that is not a number: $line"
         }
         set fields [lassign $fields terminal gate]
         set vbs [grid_value [expr {-$terminal}]]
