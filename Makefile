@@ -6,7 +6,7 @@ DESIGN = design/neg_inductor.tcl
 CORNERS = tt ff_cold ss_hot
 TABLES = $(foreach corner,$(CORNERS),$(foreach device,nfet_g5v0d10v5 pfet_g5v0d10v5 varactor,build/tables/$(device)_$(corner).tsv))
 
-.PHONY: all tables reduced-tables schematic layout signoff unit test clean
+.PHONY: all tables reduced-tables paper-example paper-figure stability-grid crosscheck schematic layout signoff unit test clean
 
 all: signoff
 
@@ -20,6 +20,20 @@ $(TABLES) &: bin/lubnis lib/lubnis/tables.tcl lib/lubnis/spec.tcl signoff/neg_in
 reduced-tables:
 	bin/lubnis tables --corners tt --grid coarse --out build/reduced
 	cp build/reduced/*.tsv tests/cases/tables/
+
+# PAPER MODEL
+paper-example:
+	bin/lubnis paper-example --out build/paper
+
+# Rewrites the committed picture of the loci.
+paper-figure: paper-example
+	cp build/paper/paper_example.svg doc/paper_example.svg
+
+stability-grid:
+	bin/lubnis grid --out build/grid
+
+crosscheck: paper-example
+	python3 checks/roots_numpy.py build/paper/locus.tsv
 
 # SCHEMATIC
 schematic: build/xschem/inverter_pair.spice
@@ -38,7 +52,7 @@ signoff: schematic layout
 	signoff run signoff/neg_inductor.toml
 
 # TESTS
-unit: tables
+unit: tables stability-grid
 	tclsh tests/all.tcl
 
 test:

@@ -39,12 +39,12 @@ Findings of the first review
      - At 0.95 times the exact R boundary a stable load needs 1.15 µs to reach 1 %, so a 1 µs window cannot tell it from an unstable one.
      - serious
      - The stability grid judges each transient by the trend of its envelope over at least ten slowest time constants.
-     - Not built (step 3, lubnis:model, lubnis:stability-grid).
+     - Partly. On the paper model, `make stability-grid` judges each pulse transient by the peaks of its last two segments over a window of at least ten slowest time constants, and tests/grid.test (grid-1 and grid-2) holds every grid point to the Routh verdict and each envelope rate to the slowest pole within 10 %. At 0.95 and 1.05 times the R boundary (11.47 and 12.68 Ω) the transients read stable and unstable, as Routh does (doc/paper_model.rst). grid-3 tests the judge just past its limits. The grid of the drawn block at both vtune ends is not built (step 8, lubnis:stability-grid).
    * - R6
      - Fourteen samples of det(G + sC) on a circle give "unstable" for a stable circuit whose roots span eight decades, and a cross-check from the same samples agrees with the wrong answer.
      - serious
      - The nodal model's poles are the eigenvalues of its state matrix, and numpy computes them independently from the same matrices.
-     - Not built (step 4, lubnis:sizer).
+     - Not built (step 4, lubnis:sizer). Routh and the Aberth root finder serve only the paper's cubic (tests/paper.test).
    * - R7
      - Benches alone are 70 to 90 CPU minutes, which is 35 to 45 minutes on two cores before DRC and LVS.
      - serious
@@ -64,7 +64,7 @@ Findings of the first review
      - The plan quoted 5.7 nH for the L boundary of the paper example, and the Routh entry changes sign at 5.849 nH.
      - moderate
      - The tests hold 5.85 nH and 12.07 Ω to 1 %.
-     - Not built (step 3, lubnis:paper-example).
+     - tests/paper.test holds the boundaries of `make paper-example` to 5.85 nH (paper-5.1) and 12.07 Ω (paper-5.2) within 1 %, and to their closed forms within 1e-9 (paper-5.3 and paper-5.4). They come out at 5.849 nH and 12.07 Ω. The fault rneg_sign_flipped fails both in `signoff run` (faults check).
    * - R11
      - |L_neg| spans 146 to 244 nH at ff_cold and 471 to 688 nH at ss_hot, so no antenna is stable at every corner, and the pulse bench recomputes its load per corner and cannot see it.
      - moderate

@@ -33,6 +33,14 @@ count() {
 timed tables make tables
 count $? tables
 
+# PAPER MODEL
+# grid.test reads the stability grid that this stage writes.
+timed paper make paper-example stability-grid
+count $? paper
+
+timed crosscheck make crosscheck
+count $? crosscheck
+
 # UNIT TESTS
 # Each tcltest case counts once; a run that prints no totals counts as one failure.
 timed unit tclsh tests/all.tcl

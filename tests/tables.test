@@ -1,5 +1,9 @@
 package require tcltest 2.5
 
+foreach file {spec ngspice tables lookup design} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] lib lubnis $file.tcl]
+}
+
 namespace eval lubnis::test::tables {
     namespace import ::tcltest::*
 
@@ -10,9 +14,6 @@ namespace eval lubnis::test::tables {
     variable reduced [file join $cases tables]
     variable output [file join $root build tests tables]
     variable limits [file join $root signoff neg_inductor.limits.toml]
-    foreach file {spec tables lookup design} {
-        source [file join $root lib lubnis $file.tcl]
-    }
     if {![info exists ::env(PDK_ROOT)]} {
         set ::env(PDK_ROOT) /opt/pdk
     }

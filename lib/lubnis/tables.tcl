@@ -1,5 +1,5 @@
-# Rows are checked with the number pattern of lookup.tcl, which is sourced
-# beside this file.
+# Rows are checked with the number pattern of lookup.tcl, and the runs go
+# through ngspice.tcl; both are sourced beside this file.
 namespace eval lubnis::tables {
     variable devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
     variable finger {nfet_g5v0d10v5 6.5 pfet_g5v0d10v5 16.5 varactor 20.0}
@@ -253,58 +253,6 @@ proc lubnis::tables::deck {name corner kit grid} {
     join $lines \n
 }
 
-# RUNS
-# Every corner runs in a folder of its own, one ngspice process with one
-# thread, as many at a time as there are cores.
-proc lubnis::tables::simulate {runs jobs} {
-    variable state
-    array unset state
-    set state(queue) $runs
-    set state(active) 0
-    set state(results) [dict create]
-    while {[llength $state(queue)] > 0 || $state(active) > 0} {
-        while {$state(active) < $jobs && [llength $state(queue)] > 0} {
-            set state(queue) [lassign $state(queue) name folder]
-            start $name $folder
-        }
-        vwait lubnis::tables::state(active)
-    }
-    return $state(results)
-}
-
-proc lubnis::tables::start {name folder} {
-    variable state
-    set here [pwd]
-    cd $folder
-    try {
-        set channel [open |[list env OMP_NUM_THREADS=1 ngspice -b deck.spice 2>@1] r]
-    } finally {
-        cd $here
-    }
-    fconfigure $channel -blocking 0
-    set state(log,$name) {}
-    fileevent $channel readable [list lubnis::tables::collect $name $folder $channel [clock milliseconds]]
-    incr state(active)
-}
-
-proc lubnis::tables::collect {name folder channel started} {
-    variable state
-    append state(log,$name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set log [open [file join $folder run.log] w]
-    puts -nonewline $log $state(log,$name)
-    close $log
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    dict set state(results) $name [dict create status $status message $message \
-        seconds $seconds log $state(log,$name)]
-    unset state(log,$name)
-    incr state(active) -1
-}
-
 # READING THE RUNS
 proc lubnis::tables::transistor_rows {path grid} {
     variable devices
@@ -531,12 +479,10 @@ proc lubnis::tables::main {root arguments} {
         set channel [open [file join $folder deck.spice] w]
         puts -nonewline $channel [deck $name [dict get $known $name] $kit $grid]
         close $channel
-        set channel [open [file join $folder .spiceinit] w]
-        puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-        close $channel
+        lubnis::ngspice::init $folder
         lappend runs $name $folder
     }
-    set results [simulate $runs $jobs]
+    set results [lubnis::ngspice::simulate $runs $jobs]
 
     # TABLES
     # Nothing is written until every corner has run and read cleanly.

@@ -2,7 +2,7 @@
 
 lubnis is a Tcl tool for sizing, drawing and signing off a grounded negative inductor for electrically small VHF receive antennas (20 to 200 MHz) on the SKY130 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5). The circuit is the gyrator of "A high-Q Tunable Grounded Negative Inductor for Small Antennas and Broadband Metamaterials" (NEWCAS 2015): two CMOS inverters in a ring, each input AC-coupled, with a varactor tank that the ring gyrates into a tunable negative inductance at the port. The specification is signoff/neg_inductor.limits.toml, a locked copy that the project never edits.
 
-The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring. Its sizes are the first cut of the design notes, kept in design/neg_inductor.tcl until the sizer writes that file. The schematic and the layout both read them from there. The first step of the tool is built too: `lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). The model, the sizer, the other cells and the block's benches are not built yet, and signoff/pending lists them.
+The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring. Its sizes are the first cut of the design notes, kept in design/neg_inductor.tcl until the sizer writes that file. The schematic and the layout both read them from there. The first steps of the tool are built too. `lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). `lubnis model` and `lubnis stability` evaluate the paper's gyrator model and its stability with an antenna load, and `make paper-example` reproduces the paper's root loci (doc/paper_model.rst). The nodal model, the sizer, the other cells and the block's benches are not built yet, and signoff/pending lists them.
 
 | pin | direction | description |
 |---|---|---|
@@ -18,7 +18,8 @@ Each inverter is an nfet_g5v0d10v5 of 26 µm and a pfet_g5v0d10v5 of 66 µm, L =
 ## Commands
 
     make        # builds the schematic netlist and the layout from the embedded design point, then runs signoff
-    make test   # tables, unit tests, the build from source and signoff run, ending with 'N passed, N failed'
+    make test   # tables, the paper example and stability grid, the roots cross-check, unit tests,
+                # the build from source and signoff run, ending with 'N passed, N failed'
 
 `.ci/run` installs what CI needs and runs `make test` with an empty HOME.
 
@@ -30,6 +31,12 @@ The tool is bin/lubnis.
 | `lubnis lookup TABLE vgs=V vds=V vsb=V l=UM` | every figure of a table at a point, interpolated |
 | `lubnis lookup TABLE gm_id=S/A l=UM` | the bias and figures at a g_m/I_D |
 | `lubnis trip NMOS PMOS wn=UM wp=UM ln=UM lp=UM vdd=V` | an inverter's trip point from the tables |
+| `lubnis model gm=S c=F cp=F rp=OHM` or `lubnis model lneg=H rneg=OHM cp=F rp=OHM` | L_neg, R_neg, ω_z, ω_0 and Z_in over frequency of the paper's model |
+| `lubnis stability ... lpos=H rpos=OHM [--json]` | polynomial, roots, Routh verdict, the paper's simplified conditions and the exact boundaries in L_pos and R_pos |
+| `lubnis paper-example` | the paper's root loci and boundaries (`make paper-example`, `make paper-figure` rewrites doc/paper_example.svg) |
+| `lubnis grid` | Routh against pulse transients of the paper model (`make stability-grid`) |
+
+The model uses R_neg = -1/(g_m^2 R_p). The paper's Eq. (3) prints -1/(g_m R_p), which has no unit of resistance.
 
 ## Tools
 
@@ -41,23 +48,25 @@ The tool is bin/lubnis.
 | ngspice | benches |
 | netgen, KLayout | run by signoff |
 | tclsh 8.6 with tcllib | the tool and its tests (tcllib's csv reads the tables) |
+| python3 with numpy | the roots cross-check (checks/roots_numpy.py) |
 
 The kit is sky130A under $PDK_ROOT. `signoff` is a needed tool, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of what is not built or not met yet, which every CI run prints.
 
-CACE 2.13 comes from PyPI (the version that the package index serves), installed into a virtual environment under build/ once the datasheet benches exist.
+numpy comes from PyPI when python3 lacks it (.ci/run installs it). CACE 2.13 comes from PyPI (the version that the package index serves), installed into a virtual environment under build/ once the datasheet benches exist.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | bin/ | lubnis, the command |
-| lib/lubnis/ | the Tcl package: design points, corners, tables and lookups |
+| lib/lubnis/ | the Tcl package: design points, corners, tables, lookups, the paper model and its stability |
 | design/ | design points, written by the sizer once it exists |
 | xschem/ | schematics, symbols, xschemrc and the netlisting script |
 | layout/ | Magic Tcl scripts, one a cell |
 | benches/ | ngspice decks that signoff runs at each corner |
+| checks/ | the project's own checks (the numpy roots cross-check) |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | tests/ | tcltest suites, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ |
-| doc/ | design notes (inverter_pair, tables) and the design review table |
+| doc/ | design notes (inverter_pair, tables, paper model) and the design review table |
 
 build/ holds everything that is built and is never committed.
