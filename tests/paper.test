@@ -248,6 +248,17 @@ polynomial coefficient 'inf' is not a finite number}
             [lubnis::polynomial::rightmost {{2 0} {-1 0}}]
     } -result {{-2e8 1e10} {-2e8 1e10} {2 0} {2 0}}
 
+    test paper-4.9 {deflation check: a root found twice while another is missed fails} -body {
+        list [catch {lubnis::polynomial::agree {1 6 11 6} {{-1 0} {-1 0} {-3 0}}} message] \
+            [string match "roots multiplied out give*" $message] \
+            [catch {lubnis::polynomial::agree {1 6 11 6} {{-3 0} {-1 0} {-2 0}}}] \
+            [catch {lubnis::polynomial::agree {1 6 11 6} {{-1 0} {-2 0}}} message] $message
+    } -result {1 1 0 1 {2 roots for a polynomial of degree 3}}
+
+    test paper-4.10 {a triple root} -body {
+        lmap value [real_roots [polynomial_from_roots {-2 -2 -2 -5}]] expected {-5 -2 -2 -2} {near $value $expected 1e-4}
+    } -result {1 1 1 1}
+
     # BOUNDARIES
     # The paper-example test. The fault rneg_sign_flipped is caught here.
     test paper-5.1 {L_pos boundary of the paper example within 1 % of 5.85 nH} -body {

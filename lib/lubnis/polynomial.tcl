@@ -2,6 +2,7 @@ namespace eval lubnis::complex {}
 namespace eval lubnis::polynomial {
     variable iterations 500
     variable residual 1e-10
+    variable expansion 1e-4
 }
 
 # COMPLEX NUMBERS
@@ -203,7 +204,45 @@ proc lubnis::polynomial::roots {coefficients} {
         }
         lappend result $z
     }
+    agree $coefficients [lrange $result [llength $zeros] end]
     return $result
+}
+
+# Deflation check: the roots multiplied out must give the coefficients
+# back. A root found twice while another is missed passes the residual
+# check but fails here. The limit is loose because each root of a triple
+# cluster stops about 1e-5 away on its own.
+proc lubnis::polynomial::agree {coefficients roots} {
+    variable expansion
+    set degree [expr {[llength $coefficients] - 1}]
+    if {[llength $roots] != $degree} {
+        error "[llength $roots] roots for a polynomial of degree $degree"
+    }
+    set product {{1.0 0.0}}
+    set sizes {1.0}
+    foreach root $roots {
+        set next {}
+        set next_sizes {}
+        set previous {0.0 0.0}
+        set previous_size 0.0
+        set magnitude [lubnis::complex::magnitude $root]
+        foreach term [concat $product [list {0.0 0.0}]] size [concat $sizes 0.0] {
+            lappend next [lubnis::complex::subtract $term [lubnis::complex::multiply $root $previous]]
+            lappend next_sizes [expr {$size + $magnitude * $previous_size}]
+            set previous $term
+            set previous_size $size
+        }
+        set product $next
+        set sizes $next_sizes
+    }
+    set lead [lindex $coefficients 0]
+    foreach coefficient $coefficients term $product size $sizes {
+        set difference [lubnis::complex::subtract [lubnis::complex::scale $term $lead] [list $coefficient 0.0]]
+        if {[lubnis::complex::magnitude $difference] > $expansion * abs($lead) * $size} {
+            error [format "roots multiplied out give %s against the coefficient %.6g" \
+                [format_complex [lubnis::complex::scale $term $lead]] $coefficient]
+        }
+    }
 }
 
 proc lubnis::polynomial::format_complex {z} {
