@@ -184,13 +184,24 @@ namespace eval lubnis::test::grid {
             [expr {[dict get $forward step] <= 2 * acos(-1) / 2e10 / 40}]
     } -result {1e-07 1e-07 1}
 
+    test grid-4.4 {the slowest time constant of any pole sets the window, in either order} -body {
+        set forward [lubnis::paper::timing {{1e7 0} {-1e6 0}}]
+        set backward [lubnis::paper::timing {{-1e6 0} {1e7 0}}]
+        list [format %.4g [dict get $forward window]] [format %.4g [dict get $backward window]]
+    } -result {1e-05 1e-05}
+
+    test grid-4.5 {a window over which a growing mode overflows fails} -body {
+        catch {lubnis::paper::timing {{1e9 0} {-1e6 0}}} message
+        string match "growth of * overflows" $message
+    } -result 1
+
     test grid-4.2 {a slow ringing mode sets the segment to two of its periods} -body {
         set timing [lubnis::paper::timing {{-1e9 1e8} {-1e9 -1e8}}]
         format %.4g [dict get $timing segment]
     } -result 1.257e-07
 
     test grid-4.3 {a pole on the imaginary axis has no window} -body {
-        catch {lubnis::paper::timing {{0.0 1e9} {0.0 -1e9} {-1e9 0}}} message
+        catch {lubnis::paper::timing {{-1e9 0} {0.0 1e9} {0.0 -1e9}}} message
         string match "*on the imaginary axis" $message
     } -result 1
 

@@ -223,18 +223,29 @@ proc lubnis::paper::grid_points {model} {
 }
 
 # Window and step from the predicted poles: the envelope is judged over the
-# last two segments, each at least two slowest time constants and two
-# periods of the slowest mode long.
+# last two segments, each at least two of the slowest time constants of any
+# pole and two periods of the rightmost mode, which sets the tail.
 proc lubnis::paper::timing {roots} {
     variable periods
     set slowest [lubnis::polynomial::rightmost $roots]
-    set rate [expr {abs([lindex $slowest 0])}]
-    if {$rate == 0.0} {
-        error "slowest pole [lubnis::polynomial::format_complex $slowest] is on the imaginary axis"
+    set rate {}
+    foreach root $roots {
+        set magnitude [expr {abs([lindex $root 0])}]
+        if {$magnitude == 0.0} {
+            error "pole [lubnis::polynomial::format_complex $root] is on the imaginary axis"
+        }
+        if {$rate eq {} || $magnitude < $rate} {
+            set rate $magnitude
+        }
     }
     set segment [expr {2.0 / $rate}]
     if {[lindex $slowest 1] != 0.0} {
         set segment [expr {max($segment, $periods * 2.0 * acos(-1) / abs([lindex $slowest 1]))}]
+    }
+    # A growing mode much faster than the slowest one would overflow the run.
+    if {[lindex $slowest 0] * 5.0 * $segment > 600.0} {
+        error [format "growth of %s over a window of %.3g s overflows" \
+            [lubnis::polynomial::format_complex $slowest] [expr {5.0 * $segment}]]
     }
     set step 5e-12
     foreach root $roots {
