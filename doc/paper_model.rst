@@ -59,7 +59,7 @@ The simplified conditions are slightly conservative here. paper-5.3 and paper-5.
 Stability grid
 --------------
 
-`make stability-grid` (bin/lubnis grid) checks the Routh verdict against ngspice. Each grid point is the Fig. 2 network in ideal elements (ngspice accepts the negative values) with the load attached, kicked by 1 mA for 0.1 ns (10 ps edges, 100 fC) into the port. A fixed 1 µs window cannot tell a slow stable load from an unstable one (design review R5), so each transient is judged by the trend of its envelope instead. The window is set from the predicted poles and divided into segments, each two of the slowest time constants of any pole or two periods of the rightmost mode long, whichever is longer. The window is five segments, at least ten slowest time constants. A growing mode that would rise by more than e^600 over the window stops the grid with an error instead of overflowing. The peak of the last segment against the peak of the one before reads decaying below 0.5, growing above 2, and undecided between. The ratio also gives a measured rate, which is compared with the real part of the rightmost predicted pole (the slowest pole in the table below). The step is at most 5 ps and a fortieth of the shortest period of any mode.
+`make stability-grid` (bin/lubnis grid) checks the Routh verdict against ngspice. Each grid point is the Fig. 2 network in ideal elements (ngspice accepts the negative values) with the load attached, kicked by 1 mA for 0.1 ns (10 ps edges, 100 fC) into the port. A fixed 1 µs window cannot tell a slow stable load from an unstable one (design review R5), so each transient is judged by the trend of its envelope instead. The window is set from the predicted poles and divided into segments, each two of the slowest time constants of any pole or two periods of the rightmost mode long, whichever is longer. The window is five segments, at least ten slowest time constants. A growing mode that would rise by more than e^200 over the window stops the grid with an error, because the waveform reader takes exponents to 99. The peak of the last segment against the peak of the one before reads decaying below 0.5, growing above 2, and undecided between. The ratio also gives a measured rate, which is compared with the real part of the rightmost predicted pole (the slowest pole in the table below). The step is at most 5 ps and a fortieth of the shortest period of any mode.
 
 .. list-table:: Stability grid of the paper example (`make stability-grid`, rates in 1/s)
    :header-rows: 1

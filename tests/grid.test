@@ -1,6 +1,6 @@
 package require tcltest 2.5
 
-foreach file {ngspice polynomial gyrator paper} {
+foreach file {ngspice lookup polynomial gyrator paper} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] lib lubnis $file.tcl]
 }
 
@@ -151,6 +151,16 @@ namespace eval lubnis::test::grid {
     test grid-3.7 {a garbled line fails} -body {
         catch {lubnis::paper::judge [file join $cases envelope_garbled.txt] 4e-9 1e-9} message
         string match "*line 4 is not a time and a voltage*" $message
+    } -result 1
+
+    test grid-3.11 {a value past the reader's exponent range fails} -body {
+        set path [file join $output huge.txt]
+        set channel [open $path w]
+        puts $channel "0.0 0.0"
+        puts $channel "1.0e-12 1.0e+120"
+        close $channel
+        catch {lubnis::paper::judge $path 50e-9 10e-9} message
+        string match "*line 2 is not a time and a voltage*" $message
     } -result 1
 
     test grid-3.8 {a waveform that stops before the window's end fails} -body {

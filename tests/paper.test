@@ -2,7 +2,7 @@ package require tcltest 2.5
 package require math::complexnumbers
 package require json
 
-foreach file {ngspice polynomial gyrator paper} {
+foreach file {ngspice lookup polynomial gyrator paper} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] lib lubnis $file.tcl]
 }
 
@@ -105,6 +105,7 @@ namespace eval lubnis::test::paper {
             {gm 7e-3 cp 0.3e-12 rp 2000}
             {gm 7e-3 c 1e-13 lneg -1e-8 cp 0.3e-12 rp 2000}
             {lneg -10e-9 rneg -12 rp 2000}
+            {lneg -10e-9 rneg -12 c 1e-13 cp 0.3e-12 rp 2000}
         } {
             catch {lubnis::gyrator::model $parameters} message
             lappend messages $message
@@ -117,7 +118,8 @@ lneg must be negative, not 10e-9
 gm must be positive, not 0
 missing parameter c (gm, c, cp and rp, or lneg, rneg, cp and rp)
 give gm and c, or lneg and rneg, not both
-missing parameter cp}
+missing parameter cp
+c needs gm (gm, c, cp and rp, or lneg, rneg, cp and rp)}
 
     # CHARACTERISTIC POLYNOMIAL
     test paper-2.1 {coefficients of the example with 5 nH against hand expansion} -body {
@@ -247,6 +249,11 @@ polynomial coefficient 'inf' is not a finite number}
             [lubnis::polynomial::rightmost {{-1 0} {2 0}}] \
             [lubnis::polynomial::rightmost {{2 0} {-1 0}}]
     } -result {{-2e8 1e10} {-2e8 1e10} {2 0} {2 0}}
+
+    test paper-4.11 {a conjugate pair whose real parts differ in the last digits orders positive imaginary first} -body {
+        list [lubnis::polynomial::order {{-236449973.95109072 -1.8e10} {-236449973.95109099 1.8e10} {-2.4e9 0}}] \
+            [lubnis::polynomial::order {{-236449973.95109099 1.8e10} {-2.4e9 0} {-236449973.95109072 -1.8e10}}]
+    } -result {{{-236449973.95109099 1.8e10} {-236449973.95109072 -1.8e10} {-2.4e9 0}} {{-236449973.95109099 1.8e10} {-236449973.95109072 -1.8e10} {-2.4e9 0}}}
 
     test paper-4.9 {deflation check: a root found twice while another is missed fails} -body {
         list [catch {lubnis::polynomial::agree {1 6 11 6} {{-1 0} {-1 0} {-3 0}}} message] \

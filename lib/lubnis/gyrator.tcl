@@ -56,6 +56,9 @@ proc lubnis::gyrator::model {parameters} {
         return [dict create lneg [inductance $gm $cp $c] rneg [resistance $gm $rp] \
             cp $cp rp $rp gm $gm c $c]
     }
+    if {[dict exists $parameters c]} {
+        error "c needs gm (gm, c, cp and rp, or lneg, rneg, cp and rp)"
+    }
     foreach name {lneg rneg} {
         if {![dict exists $parameters $name]} {
             error "missing parameter $name (gm, c, cp and rp, or lneg, rneg, cp and rp)"

@@ -242,8 +242,9 @@ proc lubnis::paper::timing {roots} {
     if {[lindex $slowest 1] != 0.0} {
         set segment [expr {max($segment, $periods * 2.0 * acos(-1) / abs([lindex $slowest 1]))}]
     }
-    # A growing mode much faster than the slowest one would overflow the run.
-    if {[lindex $slowest 0] * 5.0 * $segment > 600.0} {
+    # A growing mode much faster than the slowest one would leave the range
+    # of numbers that the waveform reader takes (exponents to 99).
+    if {[lindex $slowest 0] * 5.0 * $segment > 200.0} {
         error [format "growth of %s over a window of %.3g s overflows" \
             [lubnis::polynomial::format_complex $slowest] [expr {5.0 * $segment}]]
     }
@@ -282,7 +283,8 @@ proc lubnis::paper::deck {model lpos rpos timing title} {
 }
 
 # Envelope trend of a port waveform (wrdata columns: time and voltage):
-# the peak of the last segment against the peak of the one before.
+# the peak of the last segment against the peak of the one before. Numbers
+# are read with the pattern of lookup.tcl, which is sourced beside this file.
 proc lubnis::paper::judge {path window segment} {
     variable decaying
     variable growing
@@ -293,7 +295,7 @@ proc lubnis::paper::judge {path window segment} {
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
-    set pattern {^\s*([+-]?[0-9]+\.?[0-9]*(?:[eE][+-]?[0-9]+)?)\s+([+-]?[0-9]+\.?[0-9]*(?:[eE][+-]?[0-9]+)?)\s*$}
+    set pattern "^\\s*(${lubnis::lookup::number})\\s+(${lubnis::lookup::number})\\s*\$"
     set end_time {}
     set earlier 0.0
     set later 0.0

@@ -250,14 +250,16 @@ proc lubnis::polynomial::format_complex {z} {
 }
 
 # Roots ordered from the rightmost (slowest decaying or fastest growing) to
-# the leftmost, conjugates with the positive imaginary part first.
+# the leftmost, conjugates with the positive imaginary part first. The real
+# parts of a pair differ in their last digits, so they compare equal within
+# 1e-12.
 proc lubnis::polynomial::order {roots} {
     lsort -command lubnis::polynomial::compare $roots
 }
 
 proc lubnis::polynomial::compare {a b} {
     set real [expr {[lindex $b 0] - [lindex $a 0]}]
-    if {$real != 0.0} {
+    if {abs($real) > 1e-12 * max(abs([lindex $a 0]), abs([lindex $b 0]))} {
         return [expr {$real > 0 ? 1 : -1}]
     }
     set imaginary [expr {[lindex $b 1] - [lindex $a 1]}]
