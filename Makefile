@@ -3,18 +3,19 @@ PDK ?= sky130A
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 DESIGN = design/neg_inductor.tcl
 
-CORNERS = tt ff_cold ss_hot
+CORNERS = tt ff_cold ss_hot ss_cold
+SPECS = signoff/neg_inductor.limits.toml,targets/crossings.toml
 TABLES = $(foreach corner,$(CORNERS),$(foreach device,nfet_g5v0d10v5 pfet_g5v0d10v5 varactor,build/tables/$(device)_$(corner).tsv))
 
-.PHONY: all tables reduced-tables paper-example paper-figure stability-grid crosscheck schematic layout signoff unit test clean
+.PHONY: all tables reduced-tables paper-example paper-figure stability-grid crosscheck model model-crosscheck confirmation schematic layout signoff unit test clean
 
 all: signoff
 
 # TABLES
 tables: $(TABLES)
 
-$(TABLES) &: bin/lubnis lib/lubnis/tables.tcl lib/lubnis/spec.tcl signoff/neg_inductor.limits.toml
-	bin/lubnis tables --out build/tables
+$(TABLES) &: bin/lubnis lib/lubnis/tables.tcl lib/lubnis/spec.tcl signoff/neg_inductor.limits.toml targets/crossings.toml
+	bin/lubnis tables --spec $(SPECS) --out build/tables
 
 # Rewrites the committed reduced tables under tests/cases.
 reduced-tables:
@@ -34,6 +35,32 @@ stability-grid:
 
 crosscheck: paper-example
 	python3 checks/roots_numpy.py build/paper/locus.tsv
+
+# NODAL MODEL
+# The design point at the three corners. make model takes the transient path
+# for nets whose kick is too large for the linear model; the cross-check runs
+# the linear model only and hands its matrices to numpy.
+MODEL_CORNERS = tt ff_cold ss_hot
+LINEAR = $(foreach corner,$(MODEL_CORNERS),build/model-linear/$(corner)/figures.tsv)
+NODAL = lib/lubnis/nodal.tcl lib/lubnis/matrix.tcl lib/lubnis/passives.tcl lib/lubnis/netlist.tcl lib/lubnis/lookup.tcl
+
+model: $(TABLES)
+	for corner in $(MODEL_CORNERS); do bin/lubnis model --nodal --corner $$corner > build/model-$$corner.txt || exit 1; done
+
+$(LINEAR): build/model-linear/%/figures.tsv: $(TABLES) $(DESIGN) $(NODAL)
+	mkdir -p build/model-linear
+	bin/lubnis model --nodal --linear --corner $* --out build/model-linear > build/model-linear/$*.txt
+
+model-crosscheck: $(LINEAR)
+	for corner in $(MODEL_CORNERS); do for vtune in 0.0 3.3; do \
+		python3 checks/eigen_numpy.py build/model-linear/$$corner/eigen_vtune$$vtune.txt || exit 1; done; done
+
+# Predicted against simulated figures of the design point; the table goes
+# into doc/model.rst.
+confirmation: model
+	bin/lubnis confirm --corners tt,ff_cold,ss_hot --jobs 3
+	bin/lubnis confirmation > build/confirm/confirmation.txt
+	cat build/confirm/confirmation.txt
 
 # SCHEMATIC
 schematic: build/xschem/inverter_pair.spice

@@ -19,12 +19,12 @@ Findings of the first review
      - A replica scaled by width trips 11 mV away from the 26/66 µm inverters. With a DC gain near 57, tank and port then rest at 0.97 V (tt) and 0.82 V (ff_cold) against a 1.54 V bias, and flatness at ff_cold goes from 13.4 % to 20.2 %.
      - serious
      - Each replica is built from the main inverters' unit finger. The sizer solves the DC point of every node. The supply bench prints tank and port against their bias nets.
-     - Partly. The pair bench prints each inverter's own trip point (pair.trip1_v, pair.trip2_v), the reference that the replicas must match. The tables' trip point, on which the sizer's DC solution will stand, is within 1 mV of a DC sweep of inverter_pair at the three corners (tests/tables.test, tables-7.4). The replica cell, the sizer's DC solution and the supply bench are not built (steps 4 to 6, lubnis:sizer, lubnis:benches).
+     - Partly. The nodal model solves the DC point of every node of the studied tank-hold point from the tables, and tests/nodal.test (nodal-5) holds it against an ngspice operating point of the same netlist at tt, ff_cold, ss_hot and ss, -40 °C, 3.0 V: nodes within 10 mV and currents within 5 %, with the tank (11 to 20 mV off at three of the four) and the narrow bref reference's current (6 to 8 %) as listed misses whose causes are in doc/model.rst. The pair bench prints each inverter's own trip point, and the tables' trip point is within 1 mV of a DC sweep of inverter_pair (tables-7.4). The replica cell and the supply bench are not built (steps 5 and 6, lubnis:schematic, lubnis:benches).
    * - R2
      - A 1 mA pulse into gate1 decays in 277 ns and one into the shared bias net in 474 ns, against 200 ns. Inverter 1's Miller capacitance puts about 2 pF on gate1 behind 50 kΩ.
      - serious
      - One decoupled bias net per filter. The sizer predicts the slowest pole and its port residue for every labelled net. The pulse bench measures against a pulse-free run and prints a fitted tail time constant.
-     - Not built (steps 4 and 5, lubnis:sizer, lubnis:benches, neg_inductor:spec:decay).
+     - Partly. `lubnis model --nodal` predicts every pole with its amplitude at the port for a 100 fC kick into every net of the net table, and `make confirmation` sets the prediction beside the pulse test of the same netlist in ngspice at the three corners (doc/model.rst): 50, 118 and 65 ns at tt, ff_cold and ss_hot on the studied point. The sizer's decay constraint, the pulse bench and the fitted tail time constant are not built (lubnis:sizer, lubnis:benches, neg_inductor:spec:decay).
    * - R3
      - The first cut gives a tuning ratio of 1.47 at tt, 16 % flatness at tt, 22 % at ss_hot and q_min 2.8 at ff_cold. No symmetric plain-inverter point passed all three rows at all three corners.
      - serious
@@ -44,7 +44,7 @@ Findings of the first review
      - Fourteen samples of det(G + sC) on a circle give "unstable" for a stable circuit whose roots span eight decades, and a cross-check from the same samples agrees with the wrong answer.
      - serious
      - The nodal model's poles are the eigenvalues of its state matrix, and numpy computes them independently from the same matrices.
-     - Not built (step 4, lubnis:sizer). Routh and the Aberth root finder serve only the paper's cubic (tests/paper.test).
+     - The nodal model's poles are the eigenvalues of its state matrix (lib/lubnis/matrix.tcl: balancing, Hessenberg reduction, Francis QR). tests/matrix.test holds them to hand values on an RC ladder, a series RLC and a network eight decades wide. `make model-crosscheck` hands the model's G and C at the three corners and both vtune ends to checks/eigen_numpy.py in CI (largest difference 5.5e-8). The R6 case on the studied point (nodal-6.1, nodal-6.2): with the 1 µF fixture the loaded block is stable with poles from -230 to -1.4e12 1/s, and with 1 nF it is unstable, numpy agreeing in both. Routh and the Aberth root finder serve only the paper's cubic (tests/paper.test).
    * - R7
      - Benches alone are 70 to 90 CPU minutes, which is 35 to 45 minutes on two cores before DRC and LVS.
      - serious
@@ -104,12 +104,12 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - The NMOS cascode sits at V_SB = 0.84 V, where tables without a V_SB axis misplace source_n1 by more than its 0.1 to 0.2 V margin.
      - moderate
      - V_SB is a table axis, and the sizer's source nodes are checked against an ngspice operating point to 20 mV.
-     - Partly. The transistor tables carry V_SB from 0 to 1.5 V in 0.25 V steps, with g_mb and csb, and tables-8 compares points at V_SB = 0.5 V with an operating point and an AC run (doc/tables.rst). The sizer's DC-point comparison is not built (lubnis:sizer).
+     - Partly. The transistor tables carry V_SB from 0 to 2 V in 0.25 V steps, with g_mb and csb (tables-8). The nodal model's cascode sources (source_n1, source_p1 and the replica's) are within 5 mV of an ngspice operating point at tt, ff_cold, ss_hot and ss, -40 °C, 3.0 V (tests/nodal.test, nodal-5), against 20 mV. Ranking degeneration by its simulated spread belongs to the sizer (lubnis:sizer).
    * - R16
      - 100 fC kicks small nets by volts, so the linear decay predictor misreads them, and a servo capacitor node had not decayed within 1 µs.
      - moderate
      - Nets whose linear kick exceeds 50 mV are predicted by a short ngspice transient, and every decoupled node is pulsed.
-     - Not built (lubnis:sizer, lubnis:benches).
+     - Partly. Nets whose linear kick exceeds 50 mV take the pulse test of the netlist (nodal-3.1 to 3.6), and every decoupled and bias node is in the net list. The confirmation table in doc/model.rst sets the linear prediction of every net beside the simulated one: 15 of 96 cases miss by more than 30 %, all after kicks of volts. The pulse bench is not built (lubnis:benches).
    * - R17
      - One hpf cell cannot hold two filter values, and a patch on it opens both resistors.
      - moderate
@@ -154,5 +154,9 @@ Changes to the plan
 -------------------
 
 The schematic reads its sizes from the design point at netlist time (xschem's tcleval), so the step that writes sizes into xschem/\*.sch is not needed. A resize is a change of design/neg_inductor.tcl alone, and tests/schematic.test shows a changed design point reaching the netlist.
+
+The design point now holds the studied tank-hold point with its form named, and the drawn inverter_pair cell keeps the first cut under its own entry until it is redrawn with the cascodes (pending rows lubnis:schematic and lubnis:layout). The pair rows and the nfet_narrowed faults therefore still judge the first cut.
+
+ngspice turns the kit's res_xhigh_po body into a behavioural source and drops its temperature coefficients, so in every simulation the body resistance does not move with temperature (doc/model.rst). The studies' reading of degeneration, in which the resistor's -2.5e-3/K nearly cancels the corners' spread of g_m, cannot be seen in ngspice. The nodal model follows ngspice.
 
 The schematic gives each transistor its total width and finger count, and every simulation runs with the option wnflag=1, so the kit's models bin by finger width. Without it a 26 µm, four-finger NMOS is binned as one 26 µm device, and the schematic then draws more current than the four 6.5 µm fingers that the layout extracts to.

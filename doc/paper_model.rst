@@ -1,7 +1,7 @@
 Paper model and its stability
 =============================
 
-The gyrator of "A high-Q Tunable Grounded Negative Inductor for Small Antennas and Broadband Metamaterials" (NEWCAS 2015, Sections II and IV) reduces to the network of its Fig. 2: R_neg in series with L_neg, in parallel with the parasitic R_p and C_p. lib/lubnis/gyrator.tcl holds that model, its input impedance Z_in(s) of Eq. (1) at any complex s, and its stability with an antenna model of L_pos in series with R_pos across the port. The nodal model of the drawn ring will be a separate file.
+The gyrator of "A high-Q Tunable Grounded Negative Inductor for Small Antennas and Broadband Metamaterials" (NEWCAS 2015, Sections II and IV) reduces to the network of its Fig. 2: R_neg in series with L_neg, in parallel with the parasitic R_p and C_p. lib/lubnis/gyrator.tcl holds that model, its input impedance Z_in(s) of Eq. (1) at any complex s, and its stability with an antenna model of L_pos in series with R_pos across the port. The nodal model of the ring is a separate file (lib/lubnis/nodal.tcl, doc/model.rst).
 
 Model
 -----

@@ -1,7 +1,7 @@
 Device tables
 =============
 
-`lubnis tables` characterises nfet_g5v0d10v5, pfet_g5v0d10v5 and the PMOS varactor at each corner of the specification, and lib/lubnis/lookup.tcl serves the tables to the model and the sizer. Each corner is one ngspice deck run by one single-threaded process, with the same model files that signoff includes for that corner, and the corners run in parallel up to the core count. `make tables` writes build/tables/DEVICE_CORNER.tsv, and the tables are never committed. The reduced tables under tests/cases/tables come from `make reduced-tables` and carry their generator in the header.
+`lubnis tables` characterises nfet_g5v0d10v5, pfet_g5v0d10v5 and the PMOS varactor at each corner of the specification, and lib/lubnis/lookup.tcl serves the tables to the model and the sizer. Each corner is one ngspice deck run by one single-threaded process, with the same model files that signoff includes for that corner, and the corners run in parallel up to the core count. `make tables` writes build/tables/DEVICE_CORNER.tsv for the three corners and for the crossing ss_cold (ss, -40 °C, passives high) of targets/crossings.toml, which `--spec` takes beside the limits file, and the tables are never committed. The reduced tables under tests/cases/tables come from `make reduced-tables` and carry their generator in the header.
 
 Transistors
 -----------
@@ -18,7 +18,7 @@ Each length has one instance of a single finger, 6.5 µm for the NMOS and 16.5 �
    * - vds
      - 0 to 0.2 V in 50 mV steps, 0.3 to 0.6 V in 0.1 V steps, 0.8 to 3.6 V in 0.2 V steps
    * - vsb
-     - 0 to 1.5 V in 0.25 V steps
+     - 0 to 2 V in 0.25 V steps (the hold switch's source sits 1.55 V above its bulk)
    * - l
      - 0.5, 0.6, 0.8, 1, 1.5, 2, 3 and 4 µm
 

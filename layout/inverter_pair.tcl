@@ -141,7 +141,7 @@ set parked 0.0
 # out to its tap ring.
 set columns {}
 foreach inverter {inverter1 inverter2} input {gate1 gate2} output {tank port} {
-    set sizes [dict get $design $inverter]
+    set sizes [lubnis::design::cell $design inverter_pair $inverter]
     set l [dict get $sizes l]
     set fingers_n [dict get $sizes fingers_n]
     set fingers_p [dict get $sizes fingers_p]

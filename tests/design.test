@@ -42,9 +42,10 @@ namespace eval lubnis::test::design {
     # READER
     test design-1.1 {the committed design point reads with every size} -body {
         set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
-        list [dict get $design inverter1 wn] [dict get $design inverter2 wp] \
-            [dict get $design inverter2 fingers_n]
-    } -result {26.0 66.0 4}
+        list [dict get $design form] [dict get $design inverter1 wn] [dict get $design cascode1 wp] \
+            [lubnis::design::size $design inverter_pair inverter2 wp] \
+            [lubnis::design::size $design inverter_pair inverter2 fingers_n]
+    } -result {tank_hold 13.0 66.0 66.0 4}
 
     test design-1.2 {a missing file fails} -body {
         lindex [failure [file join $output missing.tcl]] 0
@@ -52,7 +53,7 @@ namespace eval lubnis::test::design {
 
     test design-1.3 {a missing PMOS width fails and names it} -body {
         failure [file join $cases design_garbled.tcl]
-    } -match glob -result {1 {*has no inverter1 wp}}
+    } -match glob -result {1 {*has no inverter_pair inverter1 wp}}
 
     test design-1.4 {zero fingers fail} -body {
         failure [file join $cases design_zero_fingers.tcl]

@@ -72,9 +72,9 @@ namespace eval lubnis::test::schematic {
         dict for {name device} $devices {
             lassign $device inverter width fingers
             set wanted [dict create \
-                W [dict get $design $inverter $width] \
-                L [dict get $design $inverter l] \
-                nf [dict get $design $inverter $fingers]]
+                W [lubnis::design::size $design inverter_pair $inverter $width] \
+                L [lubnis::design::size $design inverter_pair $inverter l] \
+                nf [lubnis::design::size $design inverter_pair $inverter $fingers]]
             dict for {parameter value} $wanted {
                 if {![dict exists $parsed $name $parameter]} {
                     lappend found [list $name $parameter missing $value]
@@ -138,7 +138,7 @@ namespace eval lubnis::test::schematic {
             netlist garbled LUBNIS_DESIGN=[file join $cases design_garbled.tcl]
         } message options]
         list $status [lindex [dict get $options -errorcode] 0] \
-            [string match {*has no inverter1 wp*} $message]
+            [string match {*has no inverter_pair inverter1 wp*} $message]
     } -result {1 CHILDSTATUS 1}
 
     cleanupTests

@@ -38,7 +38,8 @@ count $? tables
 timed paper make paper-example stability-grid
 count $? paper
 
-timed crosscheck make crosscheck
+# The eigenvalues of the nodal model at each corner, against numpy.
+timed crosscheck make -j2 crosscheck model-crosscheck
 count $? crosscheck
 
 # UNIT TESTS

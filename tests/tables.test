@@ -537,7 +537,7 @@ namespace eval lubnis::test::tables {
     foreach corner {tt ff_cold ss_hot} {
         test tables-7.4.$corner "trip point from the tables within 10 mV of a DC sweep at $corner" -body {
             set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
-            set sizes [dict get $design inverter1]
+            set sizes [lubnis::design::cell $design inverter_pair inverter1]
             set table_trip [lubnis::lookup::trip_point [built nfet_g5v0d10v5 $corner] [built pfet_g5v0d10v5 $corner] \
                 [dict get $sizes wn] [dict get $sizes wp] [dict get $sizes l] [dict get $sizes l] 3.3]
             set swept [swept_trip $corner]

@@ -35,7 +35,7 @@ proc lubnis::schematic::size {inverter key} {
     if {![dict exists $cache $stamp]} {
       set cache [dict create $stamp [lubnis::design::load $path]]
     }
-    dict get $cache $stamp $inverter $key
+    lubnis::design::size [dict get $cache $stamp] inverter_pair $inverter $key
   } on error message {
     if {$message ni $problems} {
       lappend problems $message

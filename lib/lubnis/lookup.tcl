@@ -45,7 +45,7 @@ proc lubnis::lookup::load {path} {
         if {![regexp $row $line]} {
             error "$path:$number: a field is not a number: $line"
         }
-        lappend rows $number [csv::split $line \t]
+        lappend rows $number [split $line \t]
     }
 
     foreach key {table kit corner axes units} {
@@ -79,62 +79,66 @@ proc lubnis::lookup::load {path} {
     }
 
     # AXES
+    # Every field is a number already, so an axis value is keyed by its text.
     set positions [dict create]
     foreach column $columns {
         dict set positions $column [lsearch -exact $columns $column]
     }
+    set width [llength $columns]
+    set axis_positions [lmap axis $axes {dict get $positions $axis}]
     foreach {number fields} $rows {
-        if {[llength $fields] != [llength $columns]} {
-            error "$path:$number: [llength $fields] fields under [llength $columns] columns"
+        if {[llength $fields] != $width} {
+            error "$path:$number: [llength $fields] fields under $width columns"
         }
-        foreach axis $axes {
-            set text [lindex $fields [dict get $positions $axis]]
-            if {[catch {expr {double($text)}} value]} {
-                error "$path:$number: $axis is $text, not a number"
-            }
-            set axis_values($axis,$value) {}
+        foreach axis $axes position $axis_positions {
+            set axis_values($axis,[lindex $fields $position]) {}
         }
     }
     set grid [dict create]
     set stride 1
     set strides {}
+    set axis_indices {}
     foreach axis $axes {
-        set values [lsort -real [lmap key [array names axis_values $axis,*] {
+        set texts [lsort -real [lmap key [array names axis_values $axis,*] {
             string range $key [string length $axis,] end
         }]]
-        dict set grid $axis $values
         set index [dict create]
         set position 0
-        foreach value $values {
-            dict set index $value $position
+        foreach text $texts {
+            dict set index $text $position
             incr position
         }
-        dict set indices $axis $index
+        dict set grid $axis [lmap text $texts {expr {double($text)}}]
+        lappend axis_indices $index
         lappend strides $stride
-        set stride [expr {$stride * [llength $values]}]
+        set stride [expr {$stride * [llength $texts]}]
     }
     set size $stride
 
     # VALUES
-    foreach figure $figures {
-        set data($figure) [lrepeat $size {}]
-    }
+    # Rows sorted into grid order; a repeated point sorts next to its first line.
+    set keyed {}
     foreach {number fields} $rows {
         set flat 0
-        foreach axis $axes stride $strides {
-            set value [expr {double([lindex $fields [dict get $positions $axis]])}]
-            incr flat [expr {[dict get $indices $axis $value] * $stride}]
+        foreach position $axis_positions index $axis_indices stride $strides {
+            incr flat [expr {[dict get $index [lindex $fields $position]] * $stride}]
         }
-        if {[info exists filled($flat)]} {
-            error "$path:$number: the same grid point as line $filled($flat)"
-        }
-        set filled($flat) $number
-        foreach figure $figures {
-            lset data($figure) $flat [lindex $fields [dict get $positions $figure]]
-        }
+        lappend keyed [list $flat $number $fields]
     }
-    if {[array size filled] != $size} {
-        error "$path: [array size filled] rows for a grid of $size points"
+    set keyed [lsort -integer -index 0 $keyed]
+    set previous {-1 0}
+    foreach entry $keyed {
+        if {[lindex $entry 0] == [lindex $previous 0]} {
+            error "$path:[lindex $entry 1]: the same grid point as line [lindex $previous 1]"
+        }
+        set previous $entry
+    }
+    if {[llength $keyed] != $size} {
+        error "$path: [llength $keyed] rows for a grid of $size points"
+    }
+    foreach figure $figures {
+        set position [dict get $positions $figure]
+        set data($figure) [lmap entry $keyed {lindex $entry 2 $position}]
     }
     set columns_data [dict create]
     foreach figure $figures {

@@ -11,7 +11,7 @@ namespace eval lubnis::tables {
             lengths {0.5 0.6 0.8 1 1.5 2 3 4}
             vgs {0 3.6 0.05}
             vds {0 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1 1.2 1.4 1.6 1.8 2 2.2 2.4 2.6 2.8 3 3.2 3.4 3.6}
-            vsb {0 0.25 0.5 0.75 1 1.25 1.5}
+            vsb {0 0.25 0.5 0.75 1 1.25 1.5 1.75 2}
             varactor_lengths {0.5 1 2 4.1}
             varactor_vgs {-3.3 3.3 0.1}
             varactor_vbs {0 0.6 1.2 1.8 2.4 3 3.6}
@@ -431,7 +431,7 @@ proc lubnis::tables::main {root arguments} {
     set options [dict create --corners {} --out build/tables --kit {} \
         --spec [file join $root signoff neg_inductor.limits.toml] --jobs {} --grid full]
     if {[llength $arguments] % 2 != 0} {
-        error "usage: lubnis tables \[--corners A,B\] \[--out DIR\] \[--kit NAME\] \[--spec FILE\] \[--jobs N\] \[--grid full|coarse\]"
+        error "usage: lubnis tables \[--corners A,B\] \[--out DIR\] \[--kit NAME\] \[--spec FILE\[,FILE\]\] \[--jobs N\] \[--grid full|coarse\]"
     }
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
@@ -457,7 +457,15 @@ proc lubnis::tables::main {root arguments} {
         error "lubnis tables: --jobs is $jobs"
     }
 
-    set known [lubnis::spec::corners [dict get $options --spec]]
+    set known [dict create]
+    foreach path [split [dict get $options --spec] ,] {
+        dict for {name corner} [lubnis::spec::corners $path] {
+            if {[dict exists $known $name]} {
+                error "lubnis tables: corner $name is in more than one file"
+            }
+            dict set known $name $corner
+        }
+    }
     set names [split [dict get $options --corners] ,]
     if {$names eq {}} {
         set names [dict keys $known]

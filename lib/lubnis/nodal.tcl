@@ -1,0 +1,1219 @@
+namespace eval lubnis::nodal {
+    variable grounds {0 vss vdd vtune}
+    variable kit_prefix sky130_fd_pr__
+    variable gmin 1e-12             ;# to ground on every node, as ngspice adds
+    variable newton_limit 200
+    variable newton_step 0.1        ;# largest node change in one Newton step, V
+    variable tolerance 1e-9         ;# node change at convergence, V
+    variable fixture 1e-6
+    variable charge 100e-15
+    variable kick_limit 0.05
+    variable window 1e-6
+    variable fraction 0.01
+    variable band {20e6 200e6}
+    variable q_band {50e6 200e6}
+    variable reference_frequency 100e6
+    variable per_decade 40
+    variable tune_steps 12
+}
+
+# DEVICES
+# The block's instances read back from the SPICE subckt that
+# lubnis::netlist::block writes, so the model and ngspice see one topology.
+proc lubnis::nodal::devices {text} {
+    variable kit_prefix
+    set text [string map {"\n+" " "} $text]
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || $line eq {} || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set model_index [lsearch -glob $words ${kit_prefix}*]
+        if {[string toupper [string index $line 0]] ne "X" || $model_index < 2} {
+            error "not a kit instance: $line"
+        }
+        set name [lindex $words 0]
+        set nodes [lrange $words 1 [expr {$model_index - 1}]]
+        set model [string range [lindex $words $model_index] [string length $kit_prefix] end]
+        set parameters [dict create]
+        foreach word [lrange $words [expr {$model_index + 1}] end] {
+            if {![regexp {^(\w+)=(.+)$} $word -> key value]} {
+                error "$name: cannot read $word"
+            }
+            dict set parameters [string tolower $key] $value
+        }
+        set device [dict create name $name model $model nodes $nodes]
+        switch -- $model {
+            nfet_g5v0d10v5 - pfet_g5v0d10v5 {
+                if {[llength $nodes] != 4} {
+                    error "$name has [llength $nodes] nodes, not 4"
+                }
+                set kind [expr {[string index $model 0] eq "n" ? "nmos" : "pmos"}]
+                lassign $nodes drain gate source
+                if {$kind eq "pmos" && $drain eq $source} {
+                    set kind varactor
+                }
+                dict set device kind $kind
+                set keys {w l nf}
+            }
+            res_xhigh_po {
+                if {[llength $nodes] != 3} {
+                    error "$name has [llength $nodes] nodes, not 3"
+                }
+                dict set device kind resistor
+                set keys {w l}
+            }
+            cap_mim_m3_1 {
+                if {[llength $nodes] != 2} {
+                    error "$name has [llength $nodes] nodes, not 2"
+                }
+                dict set device kind capacitor
+                set keys {w l}
+            }
+            default {
+                error "$name: no model of $model"
+            }
+        }
+        foreach key $keys {
+            if {![dict exists $parameters $key] || ![string is double -strict [dict get $parameters $key]]
+                    || [dict get $parameters $key] <= 0} {
+                error "$name has no valid $key"
+            }
+            dict set device $key [dict get $parameters $key]
+        }
+        foreach key {mult m} {
+            if {[dict exists $parameters $key] && [dict get $parameters $key] != 1} {
+                error "$name: $key=[dict get $parameters $key] is not modelled"
+            }
+        }
+        lappend found $device
+    }
+    if {$found eq {}} {
+        error "no kit instance in the subckt"
+    }
+    return $found
+}
+
+# TABLES
+proc lubnis::nodal::tables {folder corner} {
+    set loaded [dict create]
+    foreach {kind device} {nmos nfet_g5v0d10v5 pmos pfet_g5v0d10v5 varactor varactor} {
+        dict set loaded $kind [lubnis::lookup::load [file join $folder ${device}_$corner.tsv]]
+    }
+    foreach kind {pmos varactor} {
+        foreach key {kit corner} {
+            if {[lubnis::lookup::header [dict get $loaded $kind] $key]
+                    ne [lubnis::lookup::header [dict get $loaded nmos] $key]} {
+                error "the $kind table of $corner is for another $key"
+            }
+        }
+    }
+    return $loaded
+}
+
+# Terminal roles of a transistor at node voltages: the source is the lower
+# terminal of an NMOS and the higher of a PMOS. The table is source-referred
+# and covers vgs 0 to 3.6 V and vsb 0 to 2 V. Below vgs 0 the device is taken
+# as at vgs 0, where it is off by many decades.
+proc lubnis::nodal::bias {device voltages} {
+    lassign [dict get $device nodes] drain gate source body
+    foreach node {drain gate source body} {
+        set v($node) [dict get $voltages [set $node]]
+    }
+    set sign [expr {[dict get $device kind] eq "nmos" ? 1.0 : -1.0}]
+    set swapped [expr {$sign * ($v(drain) - $v(source)) < 0}]
+    if {$swapped} {
+        lassign [list $v(drain) $v(source)] v(source) v(drain)
+    }
+    set vgs [expr {$sign * ($v(gate) - $v(source))}]
+    set vds [expr {$sign * ($v(drain) - $v(source))}]
+    set vsb [expr {$sign * ($v(source) - $v(body))}]
+    dict create vgs [expr {max(0.0, $vgs)}] vds $vds vsb [expr {max(0.0, $vsb)}] \
+        l [dict get $device l] swapped $swapped gate_source $vgs source_body $vsb
+}
+
+# Current from drain to source through the channel, in A.
+proc lubnis::nodal::channel {tables device voltages} {
+    set point [bias $device $voltages]
+    if {[catch {lubnis::lookup::value [dict get $tables [dict get $device kind]] id $point} density]} {
+        error "[dict get $device name]: $density"
+    }
+    set current [expr {[dict get $device w] * $density}]
+    if {[dict get $device kind] eq "pmos"} {
+        set current [expr {-$current}]
+    }
+    expr {[dict get $point swapped] ? -$current : $current}
+}
+
+# DC POINT
+# Kirchhoff's current law at every node but the rails, solved by Newton's
+# method with each device's part of the Jacobian taken by differences.
+proc lubnis::nodal::branches {devices passives} {
+    set found {}
+    foreach device $devices {
+        switch -- [dict get $device kind] {
+            nmos - pmos {
+                lassign [dict get $device nodes] drain gate source
+                lappend found [list $device $drain $source [lsort -unique [lrange [dict get $device nodes] 0 3]]]
+            }
+            resistor {
+                lassign [dict get $device nodes] first second
+                lappend found [list $device $first $second [list $first $second [lindex [dict get $device nodes] 2]]]
+            }
+        }
+    }
+    return $found
+}
+
+proc lubnis::nodal::branch_current {tables passives device voltages} {
+    if {[dict get $device kind] eq "resistor"} {
+        lassign [dict get $device nodes] first second body
+        return [dict get [lubnis::passives::resistor $passives [dict get $device w] [dict get $device l] \
+            [expr {[dict get $voltages $first] - [dict get $voltages $second]}] \
+            [expr {[dict get $voltages $body] - [dict get $voltages $second]}]] current]
+    }
+    channel $tables $device $voltages
+}
+
+proc lubnis::nodal::solve_dc {devices tables passives vdd vtune {start {}}} {
+    variable gmin
+    variable newton_limit
+    variable newton_step
+    variable tolerance
+    set fixed [dict create vdd $vdd vss 0.0 vtune $vtune 0 0.0]
+    set nodes {}
+    foreach device $devices {
+        foreach node [dict get $device nodes] {
+            if {![dict exists $fixed $node] && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    set index [dict create]
+    foreach node $nodes {
+        dict set index $node [dict size $index]
+    }
+    set voltages $fixed
+    foreach node $nodes {
+        dict set voltages $node [expr {[dict exists $start $node] ? [dict get $start $node] : $vdd / 2.0}]
+    }
+    set branches [branches $devices $passives]
+    set count [llength $nodes]
+    set delta 1e-6
+
+    for {set iteration 0} {$iteration < $newton_limit} {incr iteration} {
+        set residual [lrepeat $count 0.0]
+        set jacobian [lrepeat $count [lrepeat $count 0.0]]
+        foreach node $nodes {
+            set row [dict get $index $node]
+            lset residual $row [expr {$gmin * [dict get $voltages $node]}]
+            lset jacobian $row $row $gmin
+        }
+        foreach branch $branches {
+            lassign $branch device from to touched
+            if {[dict get $device kind] eq "resistor"} {
+                # slope from the kit model, its substrate term left out of the Jacobian
+                lassign [dict get $device nodes] first second body
+                set figures [lubnis::passives::resistor $passives [dict get $device w] [dict get $device l] \
+                    [expr {[dict get $voltages $first] - [dict get $voltages $second]}] \
+                    [expr {[dict get $voltages $body] - [dict get $voltages $second]}]]
+                set current [dict get $figures current]
+                set slopes [list $first [expr {1.0 / [dict get $figures r]}] $second [expr {-1.0 / [dict get $figures r]}]]
+            } else {
+                set current [branch_current $tables $passives $device $voltages]
+                set slopes {}
+                foreach node $touched {
+                    if {[dict exists $index $node]} {
+                        set moved $voltages
+                        dict set moved $node [expr {[dict get $voltages $node] + $delta}]
+                        dict set slopes $node [expr {([branch_current $tables $passives $device $moved] - $current) / $delta}]
+                    }
+                }
+            }
+            foreach {node sign} [list $from 1.0 $to -1.0] {
+                if {[dict exists $index $node]} {
+                    set row [dict get $index $node]
+                    lset residual $row [expr {[lindex $residual $row] + $sign * $current}]
+                }
+            }
+            dict for {node slope} $slopes {
+                if {![dict exists $index $node]} {
+                    continue
+                }
+                set column [dict get $index $node]
+                foreach {end sign} [list $from 1.0 $to -1.0] {
+                    if {[dict exists $index $end]} {
+                        set row [dict get $index $end]
+                        lset jacobian $row $column [expr {[lindex $jacobian $row $column] + $sign * $slope}]
+                    }
+                }
+            }
+        }
+        set step [lindex [lubnis::matrix::solve $jacobian [list [lmap value $residual {expr {-$value}}]]] 0]
+        set largest 0.0
+        foreach value $step {
+            set largest [expr {max($largest, abs($value))}]
+        }
+        set scale [expr {$largest > $newton_step ? $newton_step / $largest : 1.0}]
+        foreach node $nodes value $step {
+            set moved [expr {[dict get $voltages $node] + $scale * $value}]
+            dict set voltages $node [expr {min($vdd, max(0.0, $moved))}]
+        }
+        if {$largest < $tolerance} {
+            return [dict create voltages $voltages iterations [expr {$iteration + 1}]]
+        }
+    }
+    error "DC point not found in $newton_limit Newton steps (last step [format %.3g $largest] V)"
+}
+
+# Supply current and each transistor's operating point.
+proc lubnis::nodal::operating {devices tables passives voltages} {
+    set supply 0.0
+    set points {}
+    foreach branch [branches $devices $passives] {
+        lassign $branch device from to
+        set current [branch_current $tables $passives $device $voltages]
+        if {$from eq "vdd"} {
+            set supply [expr {$supply + $current}]
+        } elseif {$to eq "vdd"} {
+            set supply [expr {$supply - $current}]
+        }
+        if {[dict get $device kind] in {nmos pmos}} {
+            set point [bias $device $voltages]
+            set table [dict get $tables [dict get $device kind]]
+            set vdsat [lubnis::lookup::value $table vdsat $point]
+            lappend points [dict create name [dict get $device name] kind [dict get $device kind] \
+                current [expr {abs($current)}] vgs [dict get $point gate_source] vds [dict get $point vds] \
+                vsb [dict get $point source_body] vdsat $vdsat margin [expr {[dict get $point vds] - $vdsat}]]
+        }
+    }
+    dict create supply $supply devices $points
+}
+
+# SMALL-SIGNAL ELEMENTS
+# g a b value, c a b value, l a b value, and gm out+ out- control+ control- value
+# for a current from out+ to out- through the element.
+proc lubnis::nodal::elements {devices tables passives voltages} {
+    variable grounds
+    set found {}
+    foreach device $devices {
+        set name [dict get $device name]
+        switch -- [dict get $device kind] {
+            nmos - pmos {
+                set point [bias $device $voltages]
+                if {[catch {lubnis::lookup::values [dict get $tables [dict get $device kind]] $point} figures]} {
+                    error "$name: $figures"
+                }
+                set width [dict get $device w]
+                foreach figure {gm gds gmb cgg cgs cgd cdb csb} {
+                    set $figure [expr {$width * [dict get $figures $figure]}]
+                }
+                lassign [dict get $device nodes] drain gate source body
+                if {[dict get $point swapped]} {
+                    lassign [list $drain $source] source drain
+                }
+                lappend found [list gm $drain $source $gate $source $gm] \
+                    [list g $drain $source $gds] \
+                    [list gm $drain $source $body $source $gmb] \
+                    [list c $gate $source $cgs] [list c $gate $drain $cgd] \
+                    [list c $gate $body [expr {max(0.0, $cgg - $cgs - $cgd)}]] \
+                    [list c $drain $body $cdb] [list c $source $body $csb]
+            }
+            varactor {
+                lassign [dict get $device nodes] terminal gate - body
+                set point [dict create \
+                    vgs [expr {[dict get $voltages $gate] - [dict get $voltages $terminal]}] \
+                    vbs [expr {[dict get $voltages $body] - [dict get $voltages $terminal]}] \
+                    l [dict get $device l]]
+                set table [dict get $tables varactor]
+                set area [expr {[dict get $device w] * [dict get $device l]}]
+                set inner $name.inner
+                lappend found [list c $gate $inner [expr {$area * [lubnis::lookup::value $table c $point]}]] \
+                    [list g $inner $terminal [expr {$area / [lubnis::lookup::value $table r $point]}]]
+            }
+            resistor {
+                lassign [dict get $device nodes] first second body
+                set figures [lubnis::passives::resistor $passives [dict get $device w] [dict get $device l] \
+                    [expr {[dict get $voltages $first] - [dict get $voltages $second]}] \
+                    [expr {[dict get $voltages $body] - [dict get $voltages $second]}]]
+                lappend found [list g $first $second [expr {1.0 / [dict get $figures r]}]] \
+                    [list c $first $body [dict get $figures c0]] [list c $second $body [dict get $figures c1]]
+            }
+            capacitor {
+                lassign [dict get $device nodes] first second
+                lappend found [list c $first $second \
+                    [lubnis::passives::capacitor $passives [dict get $device w] [dict get $device l]]]
+            }
+        }
+    }
+    # elements that only join rails carry no signal
+    lmap element $found {
+        set ends [lrange $element 1 end-1]
+        set live [expr {[lindex $element 0] eq "gm"
+            ? ([lindex $ends 0] ni $grounds || [lindex $ends 1] ni $grounds)
+                && ([lindex $ends 2] ni $grounds || [lindex $ends 3] ni $grounds)
+            : [lindex $ends 0] ni $grounds || [lindex $ends 1] ni $grounds}]
+        if {!$live} {
+            continue
+        }
+        set element
+    }
+}
+
+# The bench's load: the fixture from the port to the antenna model, L_pos in
+# series with R_pos to ground.
+proc lubnis::nodal::antenna {elements lpos rpos {capacitance {}}} {
+    variable fixture
+    if {$capacitance eq {}} {
+        set capacitance $fixture
+    }
+    lappend elements [list c port fixture $capacitance] [list g fixture antenna [expr {1.0 / $rpos}]] \
+        [list l antenna 0 $lpos]
+    return $elements
+}
+
+# MATRICES
+# G x + s C x = injected current, with one extra unknown for each inductor's
+# current. Rails and node 0 are the small-signal ground.
+proc lubnis::nodal::matrices {elements} {
+    variable grounds
+    set unknowns {}
+    foreach element $elements {
+        set kind [lindex $element 0]
+        foreach node [lrange $element 1 [expr {$kind eq "gm" ? 4 : 2}]] {
+            if {$node ni $grounds && $node ni $unknowns} {
+                lappend unknowns $node
+            }
+        }
+    }
+    set nodes $unknowns
+    set count [llength $nodes]
+    foreach element $elements {
+        if {[lindex $element 0] eq "l"} {
+            lappend unknowns "branch [lindex $element 1] [lindex $element 2]"
+        }
+    }
+    set size [llength $unknowns]
+    set g [lrepeat $size [lrepeat $size 0.0]]
+    set c $g
+    set index [dict create]
+    foreach unknown $unknowns {
+        dict set index $unknown [dict size $index]
+    }
+    set branch $count
+    foreach element $elements {
+        set kind [lindex $element 0]
+        set value [lindex $element end]
+        if {![string is double -strict $value]} {
+            error "element $element has no numeric value"
+        }
+        set ends {}
+        foreach node [lrange $element 1 end-1] {
+            lappend ends [expr {[dict exists $index $node] ? [dict get $index $node] : -1}]
+        }
+        switch -- $kind {
+            g - c {
+                set matrix [expr {$kind eq "g" ? "g" : "c"}]
+                lassign $ends first second
+                foreach {row column sign} [list $first $first 1 $second $second 1 $first $second -1 $second $first -1] {
+                    if {$row >= 0 && $column >= 0} {
+                        lset $matrix $row $column [expr {[lindex [set $matrix] $row $column] + $sign * $value}]
+                    }
+                }
+            }
+            gm {
+                lassign $ends plus minus control_plus control_minus
+                foreach {row column sign} [list $plus $control_plus 1 $plus $control_minus -1 \
+                        $minus $control_plus -1 $minus $control_minus 1] {
+                    if {$row >= 0 && $column >= 0} {
+                        lset g $row $column [expr {[lindex $g $row $column] + $sign * $value}]
+                    }
+                }
+            }
+            l {
+                lassign $ends first second
+                foreach {node sign} [list $first 1.0 $second -1.0] {
+                    if {$node >= 0} {
+                        lset g $node $branch [expr {[lindex $g $node $branch] + $sign}]
+                        lset g $branch $node [expr {[lindex $g $branch $node] + $sign}]
+                    }
+                }
+                lset c $branch $branch [expr {-$value}]
+                incr branch
+            }
+            default {
+                error "unknown element kind $kind"
+            }
+        }
+    }
+    dict create unknowns $unknowns index $index g $g c $c
+}
+
+# IMPEDANCE
+proc lubnis::nodal::impedance {system node frequency} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set rows {}
+    foreach g_row [dict get $system g] c_row [dict get $system c] {
+        lappend rows [lmap gv $g_row cv $c_row {list $gv [expr {$omega * $cv}]}]
+    }
+    set port [dict get $system index $node]
+    set drive [lrepeat [llength $rows] {0.0 0.0}]
+    lset drive $port {1.0 0.0}
+    lindex [lubnis::matrix::csolve $rows [list $drive]] 0 $port
+}
+
+proc lubnis::nodal::frequencies {} {
+    variable band
+    variable per_decade
+    variable reference_frequency
+    lassign $band low high
+    set found {}
+    set count [expr {int(round($per_decade * log10($high / $low)))}]
+    for {set step 0} {$step <= $count} {incr step} {
+        lappend found [expr {$low * pow(10.0, $step / double($per_decade))}]
+    }
+    lappend found 50e6 $reference_frequency $high
+    lsort -real -unique $found
+}
+
+# L(f), R and Q over the band at one vtune.
+proc lubnis::nodal::sweep {system} {
+    set rows {}
+    foreach frequency [frequencies] {
+        lassign [impedance $system port $frequency] real imaginary
+        lappend rows [list $frequency [expr {$imaginary / (2.0 * acos(-1) * $frequency)}] $real \
+            [expr {$real == 0 ? 1e300 : abs($imaginary) / abs($real)}]]
+    }
+    return $rows
+}
+
+# flat_dev_pct and q_min over one or more sweeps.
+proc lubnis::nodal::band_figures {sweeps} {
+    variable reference_frequency
+    variable q_band
+    lassign $q_band q_low q_high
+    set flatness 0.0
+    set q_min 1e300
+    foreach rows $sweeps {
+        set reference {}
+        foreach row $rows {
+            if {abs([lindex $row 0] - $reference_frequency) < 1.0} {
+                set reference [lindex $row 1]
+            }
+        }
+        foreach row $rows {
+            lassign $row frequency inductance - q
+            set flatness [expr {max($flatness, 100.0 * abs($inductance / $reference - 1.0))}]
+            if {$frequency >= $q_low * (1 - 1e-9) && $frequency <= $q_high * (1 + 1e-9)} {
+                set q_min [expr {min($q_min, $q)}]
+            }
+        }
+    }
+    dict create flat_dev_pct $flatness q_min $q_min
+}
+
+# DECAY
+# Response at the port to a charge into one net, as modes of the loaded
+# block, and the last time it exceeds a fraction of its own peak.
+proc lubnis::nodal::modes {system} {
+    set state [lubnis::matrix::state [dict get $system g] [dict get $system c]]
+    set modes [lubnis::matrix::modes [dict get $state A]]
+    set full {}
+    foreach vector [dict get $modes vectors] {
+        set real [lubnis::matrix::expand $state [lmap entry $vector {lindex $entry 0}]]
+        set imaginary [lubnis::matrix::expand $state [lmap entry $vector {lindex $entry 1}]]
+        lappend full [lmap re $real im $imaginary {list $re $im}]
+    }
+    dict create state $state values [dict get $modes values] vectors [dict get $modes vectors] full $full
+}
+
+# stable when every pole lies left of the axis, unstable when one lies right
+# of it, undecided when one is within rounding of it.
+proc lubnis::nodal::verdict {poles} {
+    set scale 0.0
+    foreach pole $poles {
+        set scale [expr {max($scale, hypot([lindex $pole 0], [lindex $pole 1]))}]
+    }
+    set verdict stable
+    foreach pole $poles {
+        set real [lindex $pole 0]
+        if {abs($real) <= 1e-12 * $scale} {
+            set verdict undecided
+        } elseif {$real > 0} {
+            return unstable
+        }
+    }
+    return $verdict
+}
+
+# Kick at the net and the complex amplitude of each mode at the port.
+proc lubnis::nodal::response {system modes net} {
+    variable charge
+    if {![dict exists $system index $net]} {
+        error "no net $net in the model"
+    }
+    set size [llength [dict get $system unknowns]]
+    set injection [lrepeat $size 0.0]
+    lset injection [dict get $system index $net] $charge
+    set state [dict get $modes state]
+    set start [lubnis::matrix::initial $state $injection]
+    set full_start [lubnis::matrix::expand $state $start]
+
+    set vectors [dict get $modes vectors]
+    set count [llength $vectors]
+    set columns {}
+    for {set row 0} {$row < [llength $start]} {incr row} {
+        lappend columns [lmap vector $vectors {lindex $vector $row}]
+    }
+    set weights [lindex [lubnis::matrix::csolve $columns [list [lmap value $start {list $value 0.0}]]] 0]
+
+    # modal sum must give the start back
+    set scale 0.0
+    set error 0.0
+    for {set row 0} {$row < [llength $start]} {incr row} {
+        set re 0.0
+        set im 0.0
+        foreach vector $vectors weight $weights {
+            lassign [lindex $vector $row] vr vi
+            lassign $weight wr wi
+            set re [expr {$re + $vr * $wr - $vi * $wi}]
+            set im [expr {$im + $vr * $wi + $vi * $wr}]
+        }
+        set scale [expr {max($scale, abs([lindex $start $row]))}]
+        set error [expr {max($error, hypot($re - [lindex $start $row], $im))}]
+    }
+    if {$error > 1e-6 * $scale} {
+        error "modes of the model do not span the kick into $net (residual [format %.2g [expr {$error / $scale}]])"
+    }
+
+    set port [dict get $system index port]
+    set amplitudes {}
+    foreach vector [dict get $modes full] weight $weights {
+        lassign [lindex $vector $port] vr vi
+        lassign $weight wr wi
+        lappend amplitudes [list [expr {$vr * $wr - $vi * $wi}] [expr {$vr * $wi + $vi * $wr}]]
+    }
+    dict create kick [lindex $full_start [dict get $system index $net]] \
+        amplitudes $amplitudes values [dict get $modes values]
+}
+
+proc lubnis::nodal::port_voltage {values amplitudes time} {
+    set sum 0.0
+    foreach value $values amplitude $amplitudes {
+        lassign $value sigma omega
+        lassign $amplitude ar ai
+        set sum [expr {$sum + exp($sigma * $time) * ($ar * cos($omega * $time) - $ai * sin($omega * $time))}]
+    }
+    return $sum
+}
+
+# decay_ns of a sum of modes, 1000 where it still exceeds its fraction of the
+# peak at the end of the window. The step follows the fastest mode that is
+# still large, so every oscillation is sampled.
+proc lubnis::nodal::decay {values amplitudes} {
+    variable window
+    variable fraction
+    set total 0.0
+    foreach amplitude $amplitudes {
+        lassign $amplitude ar ai
+        set total [expr {$total + hypot($ar, $ai)}]
+    }
+    if {$total == 0.0} {
+        error "the kick does not reach the port"
+    }
+    set time 0.0
+    set samples {}
+    set peak 0.0
+    while 1 {
+        set voltage [port_voltage $values $amplitudes $time]
+        lappend samples $time $voltage
+        set peak [expr {max($peak, abs($voltage))}]
+        if {$time >= $window} {
+            break
+        }
+        set fastest 0.0
+        foreach value $values amplitude $amplitudes {
+            lassign $value sigma omega
+            lassign $amplitude ar ai
+            if {hypot($ar, $ai) * exp($sigma * $time) > 1e-6 * $total} {
+                set fastest [expr {max($fastest, hypot($sigma, $omega))}]
+            }
+        }
+        set step [expr {$fastest > 0 ? min(1e-9, 0.2 / $fastest) : 1e-9}]
+        set time [expr {min($window, $time + max(1e-13, $step))}]
+    }
+    set threshold [expr {$fraction * $peak}]
+    if {abs([lindex $samples end]) > $threshold} {
+        return [dict create decay_ns 1000.0 peak $peak]
+    }
+    set last -1
+    for {set index 0} {$index < [llength $samples]} {incr index 2} {
+        if {abs([lindex $samples $index+1]) > $threshold} {
+            set last $index
+        }
+    }
+    if {$last < 0} {
+        error "no sample above the threshold"
+    }
+    # crossing between the last sample above and the next one
+    set low [lindex $samples $last]
+    set high [lindex $samples $last+2]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {abs([port_voltage $values $amplitudes $middle]) > $threshold} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    dict create decay_ns [expr {1e9 * ($low + $high) / 2.0}] peak $peak
+}
+
+# Linear prediction for a kick into each net, and the path that decides it.
+proc lubnis::nodal::decays {system modes nets} {
+    variable kick_limit
+    set found [dict create]
+    foreach net $nets {
+        set response [response $system $modes $net]
+        set linear [decay [dict get $response values] [dict get $response amplitudes]]
+        set kick [expr {abs([dict get $response kick])}]
+        dict set found $net [dict create kick $kick peak [dict get $linear peak] \
+            linear [dict get $linear decay_ns] path [expr {$kick > $kick_limit ? "transient" : "linear"}]]
+    }
+    return $found
+}
+
+# decay_ns of every net at every end, from the transient command where the
+# kick is too large for the linear model, and the worst of them. Without a
+# transient command those nets and the worst stay empty.
+proc lubnis::nodal::settle {result transient} {
+    set pending {}
+    foreach vtune [dict get $result ends] {
+        dict for {net entry} [dict get $result end $vtune decays] {
+            if {[dict get $entry path] eq "transient"} {
+                lappend pending [list $vtune $net]
+            }
+        }
+    }
+    set simulated {}
+    if {$transient ne {} && $pending ne {}} {
+        set simulated [{*}$transient $pending]
+    }
+    set worst {}
+    set complete 1
+    foreach vtune [dict get $result ends] {
+        dict for {net entry} [dict get $result end $vtune decays] {
+            if {[dict get $entry path] eq "linear"} {
+                set value [dict get $entry linear]
+            } elseif {$transient eq {}} {
+                set value {}
+                set complete 0
+            } elseif {![dict exists $simulated [list $vtune $net]]} {
+                error "no transient decay for $net at vtune $vtune"
+            } else {
+                set value [dict get $simulated [list $vtune $net]]
+                if {![string is double -strict $value]} {
+                    error "transient decay for $net at vtune $vtune is $value"
+                }
+            }
+            dict set result end $vtune decays $net decay_ns $value
+            if {$value ne {} && ($worst eq {} || $value > [lindex $worst 0])} {
+                set worst [list $value $net $vtune]
+            }
+        }
+    }
+    dict set result decay_ns [expr {$complete ? [lindex $worst 0] : {}}]
+    dict set result worst_net [expr {$complete ? [lrange $worst 1 2] : {}}]
+    return $result
+}
+
+# TRANSIENT PATH
+# The pulse test of the transistor netlist for the nets whose kick is too
+# large for the linear model, spread over the jobs, each group with its own
+# pulse-free reference.
+proc lubnis::nodal::transient {design condition folder jobs pending} {
+    set block [lubnis::netlist::block $design]
+    set kit [lubnis::confirm::kit]
+    set by_end [dict create]
+    foreach item $pending {
+        lassign $item vtune net
+        dict lappend by_end $vtune $net
+    }
+    set runs {}
+    set benches_of [dict create]
+    dict for {vtune nets} $by_end {
+        set count [expr {min($jobs, [llength $nets])}]
+        for {set group 0} {$group < $count} {incr group} {
+            set members {}
+            for {set index $group} {$index < [llength $nets]} {incr index $count} {
+                lappend members [lindex $nets $index]
+            }
+            set name [lubnis::confirm::label $vtune]_$group
+            set run [file join $folder $name]
+            file delete -force $run
+            file mkdir $run
+            set benches [dict create pulse [dict create nets $members ends [list $vtune]]]
+            set channel [open [file join $run deck.spice] w]
+            puts -nonewline $channel [lubnis::confirm::deck "neg_inductor pulse at $name" $condition $block $benches $kit]
+            close $channel
+            lubnis::ngspice::init $run
+            lappend runs $name $run
+            dict set benches_of $name [list $vtune $members $benches]
+        }
+    }
+    set results [lubnis::ngspice::simulate $runs $jobs]
+    set found [dict create]
+    dict for {name run} $runs {
+        lassign [dict get $benches_of $name] vtune members benches
+        set result [dict get $results $name]
+        if {[dict get $result status] != 0} {
+            error "pulse transient $name failed: [dict get $result message] (run folder $run)"
+        }
+        if {[catch {lubnis::confirm::figures [dict get $result log] [lubnis::confirm::expected $benches]} figures]} {
+            error "pulse transient $name: $figures (run folder $run)"
+        }
+        set end [lubnis::confirm::label $vtune]
+        foreach net $members {
+            dict set found [list $vtune $net] [dict get $figures pulse.$end.$net.decay_ns]
+        }
+    }
+    return $found
+}
+
+# EVALUATION
+# Every figure of a design point at one condition. transient is a command
+# that takes a list of {vtune net} and returns a dict of decay_ns by each, or
+# empty for the linear prediction alone.
+proc lubnis::nodal::evaluate {design condition tables {transient {}}} {
+    variable tune_steps
+    variable reference_frequency
+    set devices [devices [lubnis::netlist::block $design]]
+    set nets [lubnis::netlist::nets $design]
+    set passives [lubnis::passives::parameters $condition]
+    set vdd [dict get $condition vdd]
+    set ends {0.0 3.3}
+
+    # TUNING
+    set start {}
+    set tune {}
+    set points [dict create]
+    for {set step 0} {$step <= $tune_steps} {incr step} {
+        set vtune [expr {[lindex $ends 1] * ($step / double($tune_steps))}]
+        set dc [solve_dc $devices $tables $passives $vdd $vtune $start]
+        set start [dict get $dc voltages]
+        dict set points $vtune $start
+        set system [matrices [elements $devices $tables $passives $start]]
+        lassign [impedance $system port $reference_frequency] real imaginary
+        lappend tune [list $vtune [expr {-1e9 * $imaginary / (2.0 * acos(-1) * $reference_frequency)}]]
+    }
+    set inductances [lmap point $tune {lindex $point 1}]
+    set ratio [expr {[tcl::mathfunc::max {*}$inductances] / [tcl::mathfunc::min {*}$inductances]}]
+
+    # ENDS
+    set result [dict create condition $condition nets $nets ends $ends tune $tune ratio $ratio]
+    set sweeps {}
+    foreach vtune $ends {
+        set voltages [dict get $points $vtune]
+        set operating [operating $devices $tables $passives $voltages]
+        set elements [elements $devices $tables $passives $voltages]
+        set system [matrices $elements]
+        set rows [sweep $system]
+        lappend sweeps $rows
+        lassign [impedance $system port $reference_frequency] real imaginary
+        set inductance [expr {$imaginary / (2.0 * acos(-1) * $reference_frequency)}]
+        set figures [band_figures [list $rows]]
+        if {$inductance >= 0} {
+            error "L at $reference_frequency Hz is positive at vtune $vtune: no negative inductor"
+        }
+
+        # pulse load of the bench
+        set loaded [matrices [antenna $elements [expr {abs($inductance) / 2.0}] [expr {max(1e-3, abs($real) / 2.0)}]]]
+        set modes [modes $loaded]
+        set decays [decays $loaded $modes $nets]
+        dict set result end $vtune [dict create lneg_nh [expr {-1e9 * $inductance}] rneg $real \
+            flat_dev_pct [dict get $figures flat_dev_pct] q_min [dict get $figures q_min] \
+            voltages $voltages operating $operating poles [dict get $modes values] decays $decays \
+            system $loaded sweep $rows elements $elements]
+    }
+
+    set result [settle $result $transient]
+    set overall [band_figures $sweeps]
+    dict set result flat_dev_pct [dict get $overall flat_dev_pct]
+    dict set result q_min [dict get $overall q_min]
+    dict set result lneg_low_nh [dict get $result end [lindex $ends 0] lneg_nh]
+    dict set result lneg_high_nh [dict get $result end [lindex $ends 1] lneg_nh]
+    dict set result idd_ma [expr {1e3 * max([dict get $result end [lindex $ends 0] operating supply], \
+        [dict get $result end [lindex $ends 1] operating supply])}]
+    return $result
+}
+
+# Worst of each judged figure over conditions, with the condition that gives
+# it. Ties go to the first condition.
+proc lubnis::nodal::worst {figures} {
+    set senses {ratio least flat_dev_pct greatest q_min least decay_ns greatest idd_ma greatest}
+    set found [dict create]
+    dict for {figure sense} $senses {
+        dict for {name values} $figures {
+            if {![dict exists $values $figure]} {
+                error "$name has no $figure"
+            }
+            set value [dict get $values $figure]
+            if {![string is double -strict $value]} {
+                error "$name: $figure is '$value'"
+            }
+            if {![dict exists $found $figure]
+                    || ($sense eq "least" && $value < [lindex [dict get $found $figure] 0])
+                    || ($sense eq "greatest" && $value > [lindex [dict get $found $figure] 0])} {
+                dict set found $figure [list $value $name]
+            }
+        }
+    }
+    return $found
+}
+
+# REPORT
+proc lubnis::nodal::report {result name} {
+    set condition [dict get $result condition]
+    set ends [dict get $result ends]
+    lassign $ends low high
+    set lines {}
+    lappend lines [format "neg_inductor at %s: %s, %s C, %s V, res %s, cap %s" $name \
+        [dict get $condition process] [dict get $condition temp] [dict get $condition vdd] \
+        [dict get $condition res] [dict get $condition cap]] {}
+
+    lappend lines FIGURES [format "%-16s %12s %12s %12s" figure "vtune $low" "vtune $high" block]
+    foreach {figure label scale} {lneg_nh lneg_nh 1 rneg rneg_ohm 1 flat_dev_pct flat_dev_pct 1 q_min q_min 1} {
+        set block [expr {[dict exists $result $figure] ? [format %12.4g [dict get $result $figure]] : ""}]
+        lappend lines [format "%-16s %12.4g %12.4g %12s" $label \
+            [dict get $result end $low $figure] [dict get $result end $high $figure] $block]
+    }
+    lappend lines [format "%-16s %12s %12s %12.4g" lneg_ratio {} {} [dict get $result ratio]]
+    lappend lines [format "%-16s %12.4g %12.4g %12.4g" idd_ma \
+        [expr {1e3 * [dict get $result end $low operating supply]}] \
+        [expr {1e3 * [dict get $result end $high operating supply]}] [dict get $result idd_ma]]
+    set decay [dict get $result decay_ns]
+    lappend lines [format "%-16s %12s %12s %12s" decay_ns {} {} [expr {$decay eq {} ? "not run" : [format %.4g $decay]}]] {}
+
+    lappend lines "TUNING (|L_neg| at 100 MHz, nH)"
+    foreach point [dict get $result tune] {
+        lappend lines [format "vtune %6.3f %10.4g" {*}$point]
+    }
+    lappend lines {}
+
+    foreach vtune $ends {
+        set end [dict get $result end $vtune]
+        lappend lines "DECAY at vtune $vtune (100 fC, antenna L_pos [format %.4g [expr {[dict get $end lneg_nh] / 2.0}]] nH, R_pos [format %.4g [expr {abs([dict get $end rneg]) / 2.0}]] Ohm, 1 uF fixture)"
+        lappend lines [format "%-18s %10s %10s %10s %10s %10s" net kick_mv peak_mv linear_ns path decay_ns]
+        dict for {net entry} [dict get $end decays] {
+            set value [dict get $entry decay_ns]
+            lappend lines [format "%-18s %10.4g %10.4g %10.4g %10s %10s" $net [expr {1e3 * [dict get $entry kick]}] \
+                [expr {1e3 * [dict get $entry peak]}] [dict get $entry linear] [dict get $entry path] \
+                [expr {$value eq {} ? "not run" : [format %.4g $value]}]]
+        }
+        lappend lines {}
+        lappend lines "POLES at vtune $vtune (1/s, with the antenna and fixture): [verdict [dict get $end poles]]"
+        foreach pole [dict get $end poles] {
+            lassign $pole real imaginary
+            if {$imaginary < 0} {
+                continue
+            }
+            set conjugate [expr {$imaginary > 0 ? "+/- j" : "     "}]
+            lappend lines [format "%12.4e %s%-11.4e tau %10.4g ns  f %10.4g MHz" $real $conjugate $imaginary \
+                [expr {$real < 0 ? -1e9 / $real : 1e300}] [expr {$imaginary / (2e6 * acos(-1))}]]
+        }
+        lappend lines {}
+    }
+
+    lappend lines "DC POINT (V)" [format "%-18s %10s %10s" node "vtune $low" "vtune $high"]
+    foreach node [dict keys [dict get $result end $low voltages]] {
+        if {$node in {0 vss vdd vtune}} {
+            continue
+        }
+        lappend lines [format "%-18s %10.4f %10.4f" $node [dict get $result end $low voltages $node] \
+            [dict get $result end $high voltages $node]]
+    }
+    lappend lines {}
+    lappend lines "DEVICES at vtune $low" [format "%-24s %10s %8s %8s %8s %8s %8s" device current_ua vgs vds vsb vdsat margin]
+    foreach device [dict get $result end $low operating devices] {
+        lappend lines [format "%-24s %10.4g %8.3f %8.3f %8.3f %8.3f %8.3f" [dict get $device name] \
+            [expr {1e6 * [dict get $device current]}] [dict get $device vgs] [dict get $device vds] \
+            [dict get $device vsb] [dict get $device vdsat] [dict get $device margin]]
+    }
+    join $lines \n
+}
+
+# Figures as name, value lines for other tools.
+proc lubnis::nodal::figures_text {result name generator} {
+    set lines [list "# nodal model figures at $name, written by $generator" "figure\tvalue"]
+    foreach figure {lneg_low_nh lneg_high_nh flat_dev_pct q_min ratio idd_ma decay_ns} {
+        set value [dict get $result $figure]
+        lappend lines "$figure\t[expr {$value eq {} ? "not_run" : [format %.6g $value]}]"
+    }
+    foreach vtune [dict get $result ends] {
+        set end [dict get $result end $vtune]
+        foreach figure {lneg_nh rneg flat_dev_pct q_min} {
+            lappend lines "vtune$vtune.$figure\t[format %.6g [dict get $end $figure]]"
+        }
+        lappend lines "vtune$vtune.idd_ma\t[format %.6g [expr {1e3 * [dict get $end operating supply]}]]"
+        dict for {net entry} [dict get $end decays] {
+            foreach key {kick peak linear decay_ns} {
+                set value [dict get $entry $key]
+                lappend lines "vtune$vtune.$net.$key\t[expr {$value eq {} ? "not_run" : [format %.6g $value]}]"
+            }
+            lappend lines "vtune$vtune.$net.path\t[dict get $entry path]"
+        }
+        dict for {node value} [dict get $end voltages] {
+            if {$node ni {0 vss vdd vtune}} {
+                lappend lines "vtune$vtune.v.$node\t[format %.6f $value]"
+            }
+        }
+        foreach device [dict get $end operating devices] {
+            lappend lines "vtune$vtune.i.[dict get $device name]\t[format %.6g [dict get $device current]]"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# COMMAND
+proc lubnis::nodal::main {root arguments} {
+    set options [dict create --design [lubnis::design::path $root] --corner tt --vdd {} \
+        --tables [file join $root build tables] --out [file join $root build model] --jobs {} \
+        --spec [join [list [file join $root signoff neg_inductor.limits.toml] [file join $root targets crossings.toml]] ,]]
+    set linear 0
+    while {$arguments ne {}} {
+        set arguments [lassign $arguments key]
+        if {$key eq "--linear"} {
+            set linear 1
+            continue
+        }
+        if {![dict exists $options $key] || $arguments eq {}} {
+            error "usage: lubnis model --nodal \[--design FILE\] \[--corner NAME\] \[--vdd V\] \[--tables DIR\] \[--spec FILE,FILE\] \[--out DIR\] \[--jobs N\] \[--linear\]"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $key $value
+    }
+    set design [lubnis::design::load [dict get $options --design]]
+    set corners [dict create]
+    foreach path [split [dict get $options --spec] ,] {
+        set corners [dict merge $corners [lubnis::spec::corners $path]]
+    }
+    set corner [dict get $options --corner]
+    if {![dict exists $corners $corner]} {
+        error "no corner $corner (corners: [join [dict keys $corners] {, }])"
+    }
+    set condition [dict get $corners $corner]
+    if {![dict exists $condition vdd]} {
+        dict set condition vdd 3.3
+    }
+    set name $corner
+    if {[dict get $options --vdd] ne {}} {
+        set vdd [dict get $options --vdd]
+        if {![string is double -strict $vdd] || $vdd < 2.5 || $vdd > 3.6} {
+            error "--vdd is $vdd (2.5 to 3.6 V)"
+        }
+        dict set condition vdd $vdd
+        set name ${corner}_${vdd}v
+    }
+    set jobs [dict get $options --jobs]
+    if {$jobs eq {}} {
+        set jobs [exec nproc]
+    }
+    set tables [tables [dict get $options --tables] $corner]
+    set out [file join [dict get $options --out] $name]
+    file mkdir $out
+    set transient {}
+    if {!$linear} {
+        set transient [list lubnis::nodal::transient $design $condition [file join $out pulse] $jobs]
+    }
+    set result [evaluate $design $condition $tables $transient]
+    set generator "bin/lubnis model --nodal --corner $corner[expr {[dict get $options --vdd] ne {} ? " --vdd [dict get $options --vdd]" : ""}][expr {$linear ? " --linear" : ""}]"
+    set channel [open [file join $out figures.tsv] w]
+    puts -nonewline $channel [figures_text $result $name $generator]
+    close $channel
+    foreach vtune [dict get $result ends] {
+        set channel [open [file join $out elements_vtune$vtune.txt] w]
+        puts $channel "# small-signal elements at $name, vtune $vtune, written by $generator"
+        puts $channel "# g a b S, c a b F, gm out+ out- control+ control- S; rails are ground"
+        foreach element [dict get $result end $vtune elements] {
+            puts $channel [join [lmap field $element {
+                expr {[string is double -strict $field] ? [format %.6g $field] : $field}
+            }] \t]
+        }
+        close $channel
+        set system [dict get $result end $vtune system]
+        lubnis::matrix::write_check [file join $out eigen_vtune$vtune.txt] \
+            [dict get $system g] [dict get $system c] [dict get $result end $vtune poles]
+    }
+    puts [report $result $name]
+}
+
+# CONFIRMATION
+# Predicted against simulated figures of one design point, side by side.
+proc lubnis::nodal::read_figures {path columns} {
+    if {![file readable $path]} {
+        error "no figures at $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set number "^${lubnis::lookup::number}\$"
+    set found [dict create]
+    set header 0
+    set count 0
+    foreach line $lines {
+        incr count
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {!$header} {
+            set header 1
+            continue
+        }
+        if {[llength $fields] != $columns} {
+            error "$path:$count: [llength $fields] fields, not $columns"
+        }
+        set value [lindex $fields end]
+        if {![regexp $number $value] && $value ni {not_run linear transient}} {
+            error "$path:$count: $value is not a number"
+        }
+        dict set found {*}[lrange $fields 0 end-1] $value
+    }
+    if {!$header} {
+        error "$path has no figures"
+    }
+    return $found
+}
+
+proc lubnis::nodal::confirmation {model_folder simulated_path corners nets} {
+    set simulated [read_figures $simulated_path 3]
+    set lines {}
+    set misses {}
+    foreach corner $corners {
+        set predicted [read_figures [file join $model_folder $corner figures.tsv] 2]
+        if {![dict exists $simulated $corner]} {
+            error "$simulated_path has no $corner"
+        }
+        set measured [dict get $simulated $corner]
+        lappend lines "$corner" [format "%-30s %12s %12s %10s %8s" figure predicted simulated difference limit]
+        foreach {label model_name sim_name limit} {
+            lneg_low_nh lneg_low_nh zin.lneg_low_nh 20 lneg_high_nh lneg_high_nh zin.lneg_high_nh 20
+            flat_dev_pct flat_dev_pct zin.flat_dev_pct {} q_min q_min zin.q_min 20
+            lneg_ratio ratio tune.lneg_ratio {} idd_ma idd_ma supply.idd_ma {} decay_ns decay_ns pulse.decay_ns 30
+        } {
+            lappend lines [compare_line $label [dict get $predicted $model_name] [dict get $measured $sim_name] $limit % misses $corner]
+        }
+        # A net on the transient path is predicted by the pulse test of the
+        # same netlist, so the linear figure beside it is the model's own.
+        foreach vtune {0.0 3.3} end {vtune0 vtune3p3} {
+            foreach net $nets {
+                set observed [dict get $measured pulse.$end.$net.decay_ns]
+                set linear [dict get $predicted vtune$vtune.$net.linear]
+                set line [compare_line "decay $end $net" [dict get $predicted vtune$vtune.$net.decay_ns] \
+                    $observed 30 % misses $corner]
+                lappend lines [format "%-62s %-10s linear %8.4g ns %+7.1f %%" $line \
+                    [dict get $predicted vtune$vtune.$net.path] $linear [expr {100.0 * ($linear - $observed) / $observed}]]
+            }
+        }
+        foreach vtune {0.0 3.3} end {vtune0 vtune3p3} {
+            set voltages [dict create]
+            foreach net $nets {
+                dict set voltages $net [dict get $predicted vtune$vtune.v.$net]
+            }
+            set currents [dict create]
+            foreach key [dict keys $predicted vtune$vtune.i.x*] {
+                dict set currents [string range $key [string length vtune$vtune.i.x] end] [dict get $predicted $key]
+            }
+            foreach row [dc_rows $voltages $currents [expr {1e-3 * [dict get $predicted vtune$vtune.idd_ma]}] $measured $end] {
+                lappend lines [compare_line {*}$row misses $corner]
+            }
+        }
+        lappend lines {}
+    }
+    lappend lines "outside the expected agreement: [expr {$misses eq {} ? "none" : [join $misses {, }]}]"
+    dict create text [join $lines \n] misses $misses
+}
+
+# DC point against an operating point: node voltages within 10 mV, the
+# cascode sources within 20 mV, and currents within 5 % or 1 uA, so that an
+# off device is not judged on its leakage.
+proc lubnis::nodal::dc_rows {voltages currents supply measured end} {
+    if {![dict exists $measured op.$end.idd_ma]} {
+        error "the operating point has no supply current"
+    }
+    set rows [list [list "idd $end" [expr {1e3 * $supply}] [dict get $measured op.$end.idd_ma] 5 % 1e-3]]
+    dict for {net value} $voltages {
+        if {![dict exists $measured op.$end.$net.v]} {
+            error "the operating point has no voltage of $net"
+        }
+        lappend rows [list "v $end $net" $value [dict get $measured op.$end.$net.v] \
+            [expr {[regexp {^(replica_)?source_} $net] ? 20 : 10}] mV]
+    }
+    dict for {device value} $currents {
+        if {![dict exists $measured op.$end.$device.id_ma]} {
+            error "the operating point has no current of $device"
+        }
+        lappend rows [list "id $end $device" [expr {1e3 * $value}] [dict get $measured op.$end.$device.id_ma] 5 % 1e-3]
+    }
+    return $rows
+}
+
+# One line of the table. A limit in % is relative, in mV absolute on volts;
+# floor is an absolute difference that passes whatever the percentage.
+proc lubnis::nodal::compare_line {label predicted simulated limit unit args} {
+    set floor 0.0
+    if {[llength $args] == 3} {
+        set args [lassign $args floor]
+    }
+    lassign $args misses_name corner
+    upvar 1 $misses_name misses
+    if {$predicted eq "not_run"} {
+        return [format "%-30s %12s %12.4g" $label "not run" $simulated]
+    }
+    if {$unit eq "mV"} {
+        set difference [expr {1e3 * ($predicted - $simulated)}]
+        set shown [format "%+9.1f mV" $difference]
+    } else {
+        set difference [expr {$simulated == 0 ? 1e300 : 100.0 * ($predicted - $simulated) / abs($simulated)}]
+        set shown [format "%+9.1f %%" $difference]
+    }
+    set verdict {}
+    if {$limit ne {}} {
+        if {abs($difference) > $limit && abs($predicted - $simulated) > $floor} {
+            set verdict "outside $limit $unit"
+            lappend misses "$corner $label"
+        } else {
+            set verdict "within $limit $unit"
+        }
+    }
+    format "%-30s %12.5g %12.5g %12s  %s" $label $predicted $simulated $shown $verdict
+}
+
+proc lubnis::nodal::confirmation_main {root arguments} {
+    set options [dict create --design [lubnis::design::path $root] --model [file join $root build model] \
+        --simulated [file join $root build confirm figures.tsv] --corners tt,ff_cold,ss_hot]
+    if {[llength $arguments] % 2 != 0} {
+        error "usage: lubnis confirmation \[--design FILE\] \[--model DIR\] \[--simulated FILE\] \[--corners A,B\]"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "lubnis confirmation: unknown option $key"
+        }
+        dict set options $key $value
+    }
+    set design [lubnis::design::load [dict get $options --design]]
+    set result [confirmation [dict get $options --model] [dict get $options --simulated] \
+        [split [dict get $options --corners] ,] [lubnis::netlist::nets $design]]
+    puts [dict get $result text]
+}

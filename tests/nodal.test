@@ -1,0 +1,381 @@
+package require tcltest 2.5
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {spec ngspice tables lookup polynomial gyrator design matrix passives netlist confirm nodal} {
+    source [file join $root lib lubnis $file.tcl]
+}
+
+namespace eval lubnis::test::nodal {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases]
+    variable output [file join $root build tests nodal]
+    file mkdir $output
+
+    if {![info exists ::env(PDK_ROOT)]} {
+        set ::env(PDK_ROOT) /opt/pdk
+    }
+    if {![info exists ::env(PDK)]} {
+        set ::env(PDK) sky130A
+    }
+
+    proc near {value expected limit} {
+        if {abs($value - $expected) <= $limit * abs($expected)} {
+            return near
+        }
+        return "$value against $expected"
+    }
+
+    proc complex_near {value expected limit} {
+        lassign $value re im
+        lassign $expected er ei
+        if {hypot($re - $er, $im - $ei) <= $limit * hypot($er, $ei)} {
+            return near
+        }
+        return "$value against $expected"
+    }
+
+    # Port voltage after 100 fC into a net of an element list.
+    proc kicked {elements net} {
+        set system [lubnis::nodal::matrices $elements]
+        set modes [lubnis::nodal::modes $system]
+        set response [lubnis::nodal::response $system $modes $net]
+        dict merge $response [lubnis::nodal::decay [dict get $response values] [dict get $response amplitudes]]
+    }
+
+    # IMPEDANCE
+    # A gyrator of two equal transconductors: Y_in = sC_p + 1/R_p - g_m^2/(s(C_p + C) + 1/R_p),
+    # which is the paper's network with L_neg = -(C_p + C)/g_m^2 and R_neg = -1/(g_m^2 R_p).
+    test nodal-1.1 {Z_in of a gyrator element list equals the paper model at 100 MHz} -body {
+        set gm 7.4e-3
+        set cp 0.3e-12
+        set c 1.0e-12
+        set rp 3000.0
+        set elements [list [list c port 0 $cp] [list g port 0 [expr {1.0 / $rp}]] \
+            [list c tank 0 [expr {$cp + $c}]] [list g tank 0 [expr {1.0 / $rp}]] \
+            [list gm tank 0 port 0 $gm] [list gm port 0 tank 0 $gm]]
+        set system [lubnis::nodal::matrices $elements]
+        set omega [expr {2.0 * acos(-1) * 100e6}]
+        set model [lubnis::gyrator::model [dict create gm $gm c $c cp $cp rp $rp]]
+        complex_near [lubnis::nodal::impedance $system port 100e6] \
+            [lubnis::gyrator::zin $model [list 0.0 $omega]] 1e-6
+    } -result near
+
+    test nodal-1.2 {a series R-L through an inductor element gives R + j omega L} -body {
+        set system [lubnis::nodal::matrices {{g port middle 0.1} {l middle 0 1e-6}}]
+        complex_near [lubnis::nodal::impedance $system port 10e6] [list 10.0 [expr {2.0 * acos(-1) * 10e6 * 1e-6}]] 1e-12
+    } -result near
+
+    test nodal-1.3 {an element without a numeric value fails} -body {
+        lubnis::nodal::matrices {{g port 0 wide}}
+    } -returnCodes error -match glob -result {*no numeric value}
+
+    test nodal-1.4 {an unknown element kind fails} -body {
+        lubnis::nodal::matrices {{r port 0 50}}
+    } -returnCodes error -result {unknown element kind r}
+
+    # DECAY
+    test nodal-2.1 {an RC tail of 20 ns decays to 1 % in 20 ns ln 100} -body {
+        set result [kicked {{c port 0 20e-12} {g port 0 1e-3}} port]
+        list [near [dict get $result decay_ns] [expr {20.0 * log(100.0)}] 0.02] \
+            [near [dict get $result kick] 5e-3 1e-9]
+    } -result {near near}
+
+    # Series R-L-C at the port with a 200 ns envelope and 50 MHz ringing: the
+    # last exceedance lies within a quarter period of 200 ns ln 100.
+    test nodal-2.2 {a damped ringing tail decays within 2 % of its envelope} -body {
+        set capacitance 10e-12
+        set omega [expr {2.0 * acos(-1) * 50e6}]
+        set inductance [expr {1.0 / ($omega * $omega * $capacitance)}]
+        set resistance [expr {2.0 * $inductance / 200e-9}]
+        set result [kicked [list [list c port 0 $capacitance] [list g port middle [expr {1.0 / $resistance}]] \
+            [list l middle 0 $inductance]] port]
+        near [dict get $result decay_ns] [expr {200.0 * log(100.0)}] 0.02
+    } -result near
+
+    test nodal-2.3 {a growing tail prints 1000} -body {
+        dict get [kicked {{c port 0 20e-12} {g port 0 -0.1e-3}} port] decay_ns
+    } -result 1000.0
+
+    test nodal-2.4 {a tail that reaches 1 % just after the window prints 1000} -body {
+        set tau [expr {1e-6 / log(100.0) * 1.001}]
+        dict get [kicked [list {c port 0 1e-12} [list g port 0 [expr {1e-12 / $tau}]]] port] decay_ns
+    } -result 1000.0
+
+    test nodal-2.5 {a tail that reaches 1 % just inside the window is timed} -body {
+        set tau [expr {1e-6 / log(100.0) * 0.999}]
+        near [dict get [kicked [list {c port 0 1e-12} [list g port 0 [expr {1e-12 / $tau}]]] port] decay_ns] 999.0 1e-4
+    } -result near
+
+    # Two nodes: a kick into the far one reaches the port through 1 mS, so
+    # the port sees the slow mode with a small residue only.
+    test nodal-2.6 {a kick into a far net is followed to the port} -body {
+        set elements {{c port 0 10e-12} {g port 0 1e-3} {c far 0 100e-12} {g far port 1e-5}}
+        set result [kicked $elements far]
+        list [near [dict get $result kick] 1e-3 1e-9] [expr {[dict get $result peak] < 1e-4}] \
+            [expr {[dict get $result decay_ns] > 100}]
+    } -result {near 1 1}
+
+    test nodal-2.7 {a kick into an unknown net fails} -body {
+        kicked {{c port 0 20e-12} {g port 0 1e-3}} nowhere
+    } -returnCodes error -result {no net nowhere in the model}
+
+    # PATHS
+    proc paths {} {
+        set elements {{c port 0 10e-12} {g port 0 1e-3} {c small 0 1e-15} {g small port 1e-4}}
+        set system [lubnis::nodal::matrices $elements]
+        lubnis::nodal::decays $system [lubnis::nodal::modes $system] {port small}
+    }
+
+    test nodal-3.1 {a kick over 50 mV takes the transient path, one under it the linear one} -body {
+        set found [paths]
+        list [dict get $found port path] [dict get $found small path] \
+            [near [dict get $found port kick] 0.01 1e-6] [expr {[dict get $found small kick] > 1.0}]
+    } -result {linear transient near 1}
+
+    proc stub {values pending} {
+        variable asked
+        set asked $pending
+        set found {}
+        foreach value $values {
+            set pending [lassign $pending item]
+            dict set found $item $value
+        }
+        return $found
+    }
+
+    proc settled {values_zero values_high {transient {}}} {
+        set result [dict create ends {0.0 3.3}]
+        foreach vtune {0.0 3.3} values [list $values_zero $values_high] {
+            foreach net {port gate1 bias1} value $values {
+                lassign $value linear path
+                dict set result end $vtune decays $net [dict create kick 0 peak 0 linear $linear path $path]
+            }
+        }
+        lubnis::nodal::settle $result $transient
+    }
+
+    test nodal-3.2 {the transient command decides the nets it was asked for} -body {
+        set result [settled {{10 linear} {20 transient} {30 linear}} {{15 linear} {25 linear} {35 transient}} \
+            [list [namespace current]::stub {120 140}]]
+        variable asked
+        list $asked [dict get $result end 0.0 decays gate1 decay_ns] [dict get $result end 3.3 decays bias1 decay_ns] \
+            [dict get $result decay_ns] [dict get $result worst_net]
+    } -result {{{0.0 gate1} {3.3 bias1}} 120 140 140 {bias1 3.3}}
+
+    test nodal-3.3 {the worst net is found in either order} -body {
+        set first [settled {{90 linear} {20 linear} {30 linear}} {{15 linear} {25 linear} {89 linear}}]
+        set last [settled {{89 linear} {20 linear} {30 linear}} {{15 linear} {25 linear} {90 linear}}]
+        list [dict get $first decay_ns] [dict get $first worst_net] [dict get $last decay_ns] [dict get $last worst_net]
+    } -result {90 {port 0.0} 90 {bias1 3.3}}
+
+    test nodal-3.4 {without a transient command the worst decay is left open} -body {
+        set result [settled {{10 linear} {20 transient} {30 linear}} {{15 linear} {25 linear} {35 linear}}]
+        list [dict get $result decay_ns] [dict get $result end 0.0 decays gate1 decay_ns]
+    } -result {{} {}}
+
+    test nodal-3.5 {a transient command that leaves a net out fails} -body {
+        settled {{10 linear} {20 transient} {30 transient}} {{15 linear} {25 linear} {35 linear}} \
+            [list [namespace current]::stub {120}]
+    } -returnCodes error -result {no transient decay for bias1 at vtune 0.0}
+
+    test nodal-3.6 {a garbled transient decay fails} -body {
+        settled {{10 linear} {20 transient} {30 linear}} {{15 linear} {25 linear} {35 linear}} \
+            [list [namespace current]::stub {1.2.3}]
+    } -returnCodes error -result {transient decay for gate1 at vtune 0.0 is 1.2.3}
+
+    # WORST CONDITION
+    test nodal-4.1 {worst conditions are found in either order} -body {
+        set one {ratio 1.52 flat_dev_pct 9 q_min 3.4 decay_ns 120 idd_ma 3.1}
+        set two {ratio 1.51 flat_dev_pct 10 q_min 3.5 decay_ns 110 idd_ma 3.2}
+        set forward [lubnis::nodal::worst [dict create tt $one ss_hot $two]]
+        set backward [lubnis::nodal::worst [dict create ss_hot $two tt $one]]
+        list [expr {$forward eq $backward || [lsort -stride 2 $forward] eq [lsort -stride 2 $backward]}] \
+            [dict get $forward ratio] [dict get $forward flat_dev_pct] [dict get $forward q_min] \
+            [dict get $forward decay_ns] [dict get $forward idd_ma]
+    } -result {1 {1.51 ss_hot} {10 ss_hot} {3.4 tt} {120 tt} {3.2 ss_hot}}
+
+    test nodal-4.2 {a missing or garbled figure fails the worst pick} -body {
+        list [catch {lubnis::nodal::worst {tt {ratio 1.5 flat_dev_pct 9 q_min 3 idd_ma 3}}} message] $message \
+            [catch {lubnis::nodal::worst {tt {ratio 1.5 flat_dev_pct 9 q_min x decay_ns 1 idd_ma 3}}} message] $message
+    } -result {1 {tt has no decay_ns} 1 {tt: q_min is 'x'}}
+
+    # DC POINT AGAINST AN OPERATING POINT
+    # The committed design point at the three corners and at ss, -40 C, 3.0 V.
+    # Listed misses, each with its cause in doc/model.rst:
+    # - the tank at ff_cold, ss_hot and ss_cold (11 to 20 mV): it rests where
+    #   inverter 1's current meets the 58 uS hold, so 0.1 % of inverter 1's
+    #   current moves it by 15 mV, and ngspice's inverter 1 differs by that
+    #   much from twice its one-finger replica, which the per-um tables make
+    #   equal;
+    # - the bref reference's current at ss_hot and ss_cold (6 to 8 %): its
+    #   1.625 and 4.125 um fingers are narrower than the tables' 6.5 and
+    #   16.5 um ones.
+    variable dc_misses {
+        tt {}
+        ff_cold {{v vtune0 tank} {v vtune0 hold_switch} {v vtune3p3 tank}}
+        ss_hot {{v vtune0 tank} {v vtune0 hold_switch} {id vtune0 reference_n} {id vtune0 reference_p} {id vtune3p3 reference_n} {id vtune3p3 reference_p}}
+        ss_cold {{v vtune0 tank} {v vtune0 hold_switch} {id vtune0 reference_n} {id vtune0 reference_p} {id vtune3p3 reference_n} {id vtune3p3 reference_p}}
+    }
+
+    proc conditions {} {
+        variable root
+        set corners [dict merge [lubnis::spec::corners [file join $root signoff neg_inductor.limits.toml]] \
+            [lubnis::spec::corners [file join $root targets crossings.toml]]]
+        set found [dict create]
+        foreach {name vdd} {tt 3.3 ff_cold 3.3 ss_hot 3.3 ss_cold 3.0} {
+            dict set found $name [dict merge [dict get $corners $name] [dict create vdd $vdd]]
+        }
+        return $found
+    }
+
+    proc operating_points {} {
+        variable operating_points
+        variable root
+        variable output
+        if {![info exists operating_points]} {
+            set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+            set operating_points [lubnis::confirm::run [lubnis::netlist::block $design] [conditions] \
+                [lubnis::confirm::plan $design op] [file join $output op] 4]
+        }
+        return $operating_points
+    }
+
+    proc dc_misses {name} {
+        variable root
+        set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+        set devices [lubnis::nodal::devices [lubnis::netlist::block $design]]
+        set condition [dict get [conditions] $name]
+        set tables [lubnis::nodal::tables [file join $root build tables] $name]
+        set passives [lubnis::passives::parameters $condition]
+        set measured [dict get [operating_points] $name]
+        set misses {}
+        set start {}
+        foreach vtune {0.0 3.3} end {vtune0 vtune3p3} {
+            set start [dict get [lubnis::nodal::solve_dc $devices $tables $passives [dict get $condition vdd] $vtune $start] voltages]
+            set operating [lubnis::nodal::operating $devices $tables $passives $start]
+            set voltages [dict create]
+            foreach net [lubnis::netlist::nets $design] {
+                dict set voltages $net [dict get $start $net]
+            }
+            set currents [dict create]
+            foreach device [dict get $operating devices] {
+                dict set currents [string range [dict get $device name] 1 end] [dict get $device current]
+            }
+            foreach row [lubnis::nodal::dc_rows $voltages $currents [dict get $operating supply] $measured $end] {
+                set line [lubnis::nodal::compare_line {*}$row found $name]
+                if {[string match "*outside*" $line]} {
+                    lappend misses [lindex $row 0]
+                    puts "    $name: $line"
+                }
+            }
+        }
+        return $misses
+    }
+
+    foreach name {tt ff_cold ss_hot ss_cold} {
+        test nodal-5.$name "DC point within 10 mV (20 mV at cascode sources) and 5 % of an operating point at $name, listed misses apart" -body {
+            dc_misses $name
+        } -result [dict get $dc_misses $name]
+    }
+
+    test nodal-5.5 {a node or current missing from the operating point fails} -body {
+        list [catch {lubnis::nodal::dc_rows {tank 1.5} {} 1e-3 {op.vtune0.idd_ma 1.0} vtune0} message] $message \
+            [catch {lubnis::nodal::dc_rows {} {inverter1_n 1e-3} 1e-3 {op.vtune0.idd_ma 1.0} vtune0} message] $message
+    } -result {1 {the operating point has no voltage of tank} 1 {the operating point has no current of inverter1_n}}
+
+    test nodal-5.6 {a node 11 mV off reads outside, 9 mV within, and an off device passes on its floor} -body {
+        set measured {op.vtune0.idd_ma 1.0 op.vtune0.tank.v 1.500 op.vtune0.source_n1.v 0.700 op.vtune0.off.id_ma 1e-12}
+        set found {}
+        foreach row [lubnis::nodal::dc_rows {tank 1.511 source_n1 0.719} {off 1e-7} 1.049e-3 $measured vtune0] {
+            lappend found [lrange [lubnis::nodal::compare_line {*}$row misses tt] end-2 end]
+        }
+        set found
+    } -result {{within 5 %} {outside 10 mV} {within 20 mV} {within 5 %}}
+
+    # STABILITY WITH THE FIXTURE
+    # The design point at tt with its pulse load: the 1 uF fixture's pole
+    # near -230 1/s lies ten decades below the fastest, and the loop with a
+    # 1 nF fixture is unstable.
+    proc loaded_poles {vtune capacitance} {
+        variable root
+        variable output
+        set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+        set devices [lubnis::nodal::devices [lubnis::netlist::block $design]]
+        set tables [lubnis::nodal::tables [file join $root build tables] tt]
+        set passives [lubnis::passives::parameters {process tt temp 27 res typical cap typical}]
+        set voltages [dict get [lubnis::nodal::solve_dc $devices $tables $passives 3.3 $vtune] voltages]
+        set elements [lubnis::nodal::elements $devices $tables $passives $voltages]
+        lassign [lubnis::nodal::impedance [lubnis::nodal::matrices $elements] port 100e6] real imaginary
+        set inductance [expr {abs($imaginary) / (2.0 * acos(-1) * 100e6)}]
+        set system [lubnis::nodal::matrices [lubnis::nodal::antenna $elements [expr {$inductance / 2}] [expr {abs($real) / 2}] $capacitance]]
+        set poles [lubnis::matrix::eigenvalues [dict get [lubnis::matrix::state [dict get $system g] [dict get $system c]] A]]
+        set path [file join $output eigen_tt_${vtune}_$capacitance.txt]
+        lubnis::matrix::write_check $path [dict get $system g] [dict get $system c] $poles
+        set status [catch {exec python3 [file join $root checks eigen_numpy.py] $path} message]
+        list [lubnis::nodal::verdict $poles] [lindex $poles end 0] [lindex $poles 0] $status
+    }
+
+    foreach vtune {0.0 3.3} {
+        test nodal-6.1.$vtune "with the 1 uF fixture the loaded block is stable at vtune $vtune, numpy agreeing" -body {
+            lassign [loaded_poles $vtune 1e-6] verdict fastest rightmost status
+            list $verdict [expr {[lindex $rightmost 0] > -1e3 && [lindex $rightmost 0] < -10}] [expr {$fastest < -1e10}] $status
+        } -result {stable 1 1 0}
+
+        test nodal-6.2.$vtune "with a 1 nF fixture the loaded block is unstable at vtune $vtune, numpy agreeing" -body {
+            lassign [loaded_poles $vtune 1e-9] verdict fastest rightmost status
+            list $verdict [expr {[lindex $rightmost 0] > 1e6}] $status
+        } -result {unstable 1 0}
+    }
+
+    test nodal-6.3 {verdicts with unequal poles in both orders and on the axis} -body {
+        list [lubnis::nodal::verdict {{-1 0} {-1e9 5e9} {-1e9 -5e9}}] [lubnis::nodal::verdict {{-1e9 5e9} {-1e9 -5e9} {-1 0}}] \
+            [lubnis::nodal::verdict {{-1e9 0} {2 0}}] [lubnis::nodal::verdict {{2 0} {-1e9 0}}] \
+            [lubnis::nodal::verdict {{-1e9 0} {1e-4 3e6} {1e-4 -3e6}}]
+    } -result {stable stable unstable unstable undecided}
+
+    # BAD INPUTS
+    proc command {args} {
+        variable root
+        set status [catch {exec env {*}[lrange $args 0 [lsearch $args --]-1] [file join $root bin lubnis] \
+            model --nodal --linear --out [file join [set [namespace current]::output] cli] \
+            {*}[lrange $args [lsearch $args --]+1 end] 2>@1} message]
+        set lines [lsearch -all -inline -not [split [string trim $message] \n] "child process exited abnormally"]
+        list $status [lindex $lines end]
+    }
+
+    test nodal-7.1 {a missing table fails and names it} -body {
+        command -- --tables [file join $output nowhere]
+    } -match glob -result {1 {lubnis: no table at */nowhere/nfet_g5v0d10v5_tt.tsv}}
+
+    test nodal-7.2 {a table that does not cover the operating point fails and names the device} -body {
+        command -- --tables [file join $cases tables]
+    } -result {1 {lubnis: xcascode1_n: vsb 1.65 is outside the table's 0.0 to 0.5}}
+
+    test nodal-7.3 {a garbled table fails} -body {
+        set folder [file join $output garbled_tables]
+        file delete -force $folder
+        file mkdir $folder
+        foreach device {pfet_g5v0d10v5 varactor} {
+            file copy [file join $cases tables ${device}_tt.tsv] $folder
+        }
+        file copy [file join $cases tables_bad garbled_value.tsv] [file join $folder nfet_g5v0d10v5_tt.tsv]
+        command -- --tables $folder
+    } -match glob -result {1 {lubnis: *nfet_g5v0d10v5_tt.tsv:* a field is not a number*}}
+
+    test nodal-7.4 {a garbled design point fails and names the size} -body {
+        command -- --design [file join $cases design_garbled.tcl]
+    } -result [list 1 "lubnis: [file join $cases design_garbled.tcl] has no inverter_pair inverter1 wp"]
+
+    test nodal-7.5 {a kit named nokit fails} -body {
+        command PDK=nokit --
+    } -result {1 {lubnis: no kit file at /opt/pdk/nokit/libs.tech/combined/continuous/parameters_fet_tt.spice}}
+
+    test nodal-7.6 {an unknown corner fails and lists the known ones} -body {
+        command -- --corner nocorner
+    } -result {1 {lubnis: no corner nocorner (corners: tt, ff_cold, ss_hot, ss_cold)}}
+
+    cleanupTests
+}
+namespace delete lubnis::test::nodal

@@ -2,7 +2,9 @@
 
 lubnis is a Tcl tool for sizing, drawing and signing off a grounded negative inductor for electrically small VHF receive antennas (20 to 200 MHz) on the SKY130 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5). The circuit is the gyrator of "A high-Q Tunable Grounded Negative Inductor for Small Antennas and Broadband Metamaterials" (NEWCAS 2015): two CMOS inverters in a ring, each input AC-coupled, with a varactor tank that the ring gyrates into a tunable negative inductance at the port. The specification is signoff/neg_inductor.limits.toml, a locked copy that the project never edits.
 
-The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring. Its sizes are the first cut of the design notes, kept in design/neg_inductor.tcl until the sizer writes that file. The schematic and the layout both read them from there. The first steps of the tool are built too. `lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). `lubnis model` and `lubnis stability` evaluate the paper's gyrator model and its stability with an antenna load, and `make paper-example` reproduces the paper's root loci (doc/paper_model.rst). The nodal model, the sizer, the other cells and the block's benches are not built yet, and signoff/pending lists them.
+The design point, design/neg_inductor.tcl, is the studied tank-hold form of the design notes: a cascoded inverter 1 whose tank is held by resistor legs to a reference, replica bias nets for both filters and cascode bias branches. It is kept there until the sizer writes that file. The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring, drawn at the first cut whose sizes the design point keeps under its inverter_pair entry until the cell is redrawn with the cascodes. The schematic and the layout read them from there.
+
+`lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). `lubnis model` and `lubnis stability` evaluate the paper's gyrator model and its stability with an antenna load, and `make paper-example` reproduces the paper's root loci (doc/paper_model.rst). `lubnis model --nodal` evaluates the design point on the nodal model of the ring (Z_in, tuning, poles, decay for a kick into every net, DC point), and `make confirmation` sets it beside ngspice on the same netlist (doc/model.rst). The sizer, the other cells and the block's benches are not built yet, and signoff/pending lists them.
 
 | pin | direction | description |
 |---|---|---|
@@ -18,7 +20,7 @@ Each inverter is an nfet_g5v0d10v5 of 26 µm and a pfet_g5v0d10v5 of 66 µm, L =
 ## Commands
 
     make        # builds the schematic netlist and the layout from the embedded design point, then runs signoff
-    make test   # tables, the paper example and stability grid, the roots cross-check, unit tests,
+    make test   # tables, the paper example and stability grid, the numpy cross-checks, unit tests,
                 # the build from source and signoff run, ending with 'N passed, N failed'
 
 `.ci/run` installs what CI needs and runs `make test` with an empty HOME.
@@ -35,6 +37,9 @@ The tool is bin/lubnis.
 | `lubnis stability ... lpos=H rpos=OHM [--json]` | polynomial, roots, Routh verdict, the paper's simplified conditions and the exact boundaries in L_pos and R_pos |
 | `lubnis paper-example` | the paper's root loci and boundaries (`make paper-example`, `make paper-figure` rewrites doc/paper_example.svg) |
 | `lubnis grid` | Routh against pulse transients of the paper model (`make stability-grid`) |
+| `lubnis model --nodal [--corner C] [--vdd V] [--linear]` | the design point on the nodal model at one corner: \|L_neg\| at both vtune ends, R_neg, flatness, q_min, tuning ratio, current, poles, decay per net, DC point and saturation margins (`make model` at the three corners, `make model-crosscheck` hands the matrices to numpy) |
+| `lubnis confirm [--corners A,B] [--benches op,zin,pulse]` | the design point as a netlist of kit devices in ngspice: operating point, zin, tune points and the pulse test at every net |
+| `lubnis confirmation` | the model's figures beside the simulated ones (`make confirmation` runs all three) |
 
 The model uses R_neg = -1/(g_m^2 R_p). The paper's Eq. (3) prints -1/(g_m R_p), which has no unit of resistance.
 
@@ -48,7 +53,7 @@ The model uses R_neg = -1/(g_m^2 R_p). The paper's Eq. (3) prints -1/(g_m R_p), 
 | ngspice | benches |
 | netgen, KLayout | run by signoff |
 | tclsh 8.6 with tcllib | the tool and its tests (tcllib's csv reads the tables) |
-| python3 with numpy | the roots cross-check (checks/roots_numpy.py) |
+| python3 with numpy | the cross-checks of the paper model's roots and the nodal model's eigenvalues (checks/) |
 
 The kit is sky130A under $PDK_ROOT. `signoff` is a needed tool, and only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of what is not built or not met yet, which every CI run prints.
 
@@ -59,14 +64,15 @@ numpy comes from PyPI when python3 lacks it (.ci/run installs it). CACE 2.13 com
 | folder | contents |
 |---|---|
 | bin/ | lubnis, the command |
-| lib/lubnis/ | the Tcl package: design points, corners, tables, lookups, the paper model and its stability |
+| lib/lubnis/ | the Tcl package: design points, corners, tables, lookups, kit passives, the paper model and its stability, the block netlist, the nodal model and the confirmation decks |
+| targets/ | table conditions of the crossings beyond the specification's corners |
 | design/ | design points, written by the sizer once it exists |
 | xschem/ | schematics, symbols, xschemrc and the netlisting script |
 | layout/ | Magic Tcl scripts, one a cell |
 | benches/ | ngspice decks that signoff runs at each corner |
-| checks/ | the project's own checks (the numpy roots cross-check) |
+| checks/ | the project's own checks (the numpy cross-checks) |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | tests/ | tcltest suites, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ |
-| doc/ | design notes (inverter_pair, tables, paper model) and the design review table |
+| doc/ | design notes (inverter_pair, tables, paper model, nodal model) and the design review table |
 
 build/ holds everything that is built and is never committed.
