@@ -44,7 +44,7 @@ Findings of the first review
      - Fourteen samples of det(G + sC) on a circle give "unstable" for a stable circuit whose roots span eight decades, and a cross-check from the same samples agrees with the wrong answer.
      - serious
      - The nodal model's poles are the eigenvalues of its state matrix, and numpy computes them independently from the same matrices.
-     - The nodal model's poles are the eigenvalues of its state matrix (lib/lubnis/matrix.tcl: balancing, Hessenberg reduction, Francis QR). tests/matrix.test holds them to hand values on an RC ladder, a series RLC and a network eight decades wide. `make model-crosscheck` hands the model's G and C at the three corners and both vtune ends to checks/eigen_numpy.py in CI (largest difference 5.5e-8). The R6 case on the studied point (nodal-6.1, nodal-6.2): with the 1 µF fixture the loaded block is stable with poles from -230 to -1.4e12 1/s, and with 1 nF it is unstable, numpy agreeing in both. Routh and the Aberth root finder serve only the paper's cubic (tests/paper.test).
+     - The nodal model's poles are the eigenvalues of its state matrix (lib/lubnis/matrix.tcl: balancing, Hessenberg reduction, Francis QR). tests/matrix.test holds them to hand values on an RC ladder, a series RLC and a network eight decades wide. `make model-crosscheck` hands the model's G and C at the three corners and both vtune ends to checks/eigen_numpy.py in CI (largest difference below 6e-8). The R6 case on the studied point (nodal-6.1, nodal-6.2): with the 1 µF fixture the loaded block is stable with poles from -230 to -1.4e12 1/s, and with 1 nF it is unstable, numpy agreeing in both. Routh and the Aberth root finder serve only the paper's cubic (tests/paper.test).
    * - R7
      - Benches alone are 70 to 90 CPU minutes, which is 35 to 45 minutes on two cores before DRC and LVS.
      - serious

@@ -66,7 +66,7 @@ Figures
 
 - Z_in(jω) comes from a complex Gaussian elimination of (G + jωC) v = i at the port, at 40 points a decade from 20 to 200 MHz plus 50, 100 and 200 MHz. |L_neg|, R_neg, flat_dev_pct and q_min follow the benches' definitions, at vtune 0 and 3.3 V.
 - The tuning ratio takes |L_neg| at 100 MHz at 13 vtune points (12 steps), each with its own DC point.
-- The poles are the eigenvalues of the state matrix with the pulse bench's load attached (the 1 µF fixture, then L_pos = |L_neg|/2 in series with R_pos = |R_neg|/2 to ground). Nodes without capacitance are eliminated first. lib/lubnis/matrix.tcl balances the matrix, reduces it to Hessenberg form and runs the Francis double-shift QR iteration, and refines every eigenvalue below 1e-3 of the largest entry by inverse iteration. The fixture's pole near -230 1/s sits beside the fastest near -1.4e12 1/s. `make model-crosscheck` hands the same G and C to checks/eigen_numpy.py, which eliminates and computes the eigenvalues with numpy on its own, and CI runs it at the three corners and both ends. The largest difference there is 5.5e-8 relative.
+- The poles are the eigenvalues of the state matrix with the pulse bench's load attached (the 1 µF fixture, then L_pos = |L_neg|/2 in series with R_pos = |R_neg|/2 to ground). Nodes without capacitance are eliminated first. lib/lubnis/matrix.tcl balances the matrix, reduces it to Hessenberg form and runs the Francis double-shift QR iteration, and refines every eigenvalue below 1e-3 of the largest entry by inverse iteration. The fixture's pole near -230 1/s sits beside the fastest near -1.4e12 1/s. `make model-crosscheck` hands the same G and C to checks/eigen_numpy.py, which eliminates and computes the eigenvalues with numpy on its own, and CI runs it at the three corners and both ends. The largest difference there is below 6e-8 relative.
 - Decay: a charge of 100 fC into a net starts the modes (the eigenvectors, from inverse iteration). The port's response is the sum of each mode's amplitude times its exponential, and decay_ns is the last time within 1 µs at which it exceeds 1 % of its own peak (1000 when it still does at 1 µs). The time step follows the fastest mode that is still large. Where the kick at the net itself exceeds 50 mV, the net's decay comes from the pulse test of the transistor netlist instead (lib/lubnis/confirm.tcl, 1 mA for 0.1 ns, with its own pulse-free reference). On the studied point only bias2, behind its 5 pF, stays under 50 mV. Every net of the net table is pulsed, so the relaxation of every decoupled and bias node is a figure the sizer can hold.
 
 At the studied point the model gives (`make model`, full run, transient path where the kick exceeds 50 mV):

@@ -121,6 +121,14 @@ namespace eval lubnis::test::nodal {
         kicked {{c port 0 20e-12} {g port 0 1e-3}} nowhere
     } -returnCodes error -result {no net nowhere in the model}
 
+    test nodal-2.8 {two nets with equal poles fail instead of giving a decay} -body {
+        kicked {{c port 0 1e-12} {g port 0 1e-3} {c twin 0 1e-12} {g twin 0 1e-3}} twin
+    } -returnCodes error -match glob -result {singular matrix*}
+
+    test nodal-2.9 {two nets with poles 2e-12 apart fail on the rounding of their modes} -body {
+        kicked {{c port 0 1e-12} {g port 0 1e-3} {c twin 0 1e-12} {g twin 0 1e-3} {g twin port 1e-15}} twin
+    } -returnCodes error -match glob -result {the port response * is within the rounding of its modes *}
+
     # PATHS
     proc paths {} {
         set elements {{c port 0 10e-12} {g port 0 1e-3} {c small 0 1e-15} {g small port 1e-4}}

@@ -125,7 +125,8 @@ proc lubnis::nodal::tables {folder corner} {
 # Terminal roles of a transistor at node voltages: the source is the lower
 # terminal of an NMOS and the higher of a PMOS. The table is source-referred
 # and covers vgs 0 to 3.6 V and vsb 0 to 2 V. Below vgs 0 the device is taken
-# as at vgs 0, where it is off by many decades.
+# as at vgs 0, where it is off by many decades, and a forward body bias as
+# none. The report prints V_GS and V_SB as they are.
 proc lubnis::nodal::bias {device voltages} {
     lassign [dict get $device nodes] drain gate source body
     foreach node {drain gate source body} {
@@ -158,19 +159,17 @@ proc lubnis::nodal::channel {tables device voltages} {
 
 # DC POINT
 # Kirchhoff's current law at every node but the rails, solved by Newton's
-# method with each device's part of the Jacobian taken by differences.
-proc lubnis::nodal::branches {devices passives} {
+# method. A transistor's part of the Jacobian is taken by differences, a
+# resistor's from the kit model's own slope.
+proc lubnis::nodal::branches {devices} {
     set found {}
     foreach device $devices {
-        switch -- [dict get $device kind] {
-            nmos - pmos {
-                lassign [dict get $device nodes] drain gate source
-                lappend found [list $device $drain $source [lsort -unique [lrange [dict get $device nodes] 0 3]]]
+        if {[dict get $device kind] in {nmos pmos resistor}} {
+            lassign [dict get $device nodes] from - to
+            if {[dict get $device kind] eq "resistor"} {
+                lassign [dict get $device nodes] from to
             }
-            resistor {
-                lassign [dict get $device nodes] first second
-                lappend found [list $device $first $second [list $first $second [lindex [dict get $device nodes] 2]]]
-            }
+            lappend found [list $device $from $to [lsort -unique [dict get $device nodes]]]
         }
     }
     return $found
@@ -208,7 +207,7 @@ proc lubnis::nodal::solve_dc {devices tables passives vdd vtune {start {}}} {
     foreach node $nodes {
         dict set voltages $node [expr {[dict exists $start $node] ? [dict get $start $node] : $vdd / 2.0}]
     }
-    set branches [branches $devices $passives]
+    set branches [branches $devices]
     set count [llength $nodes]
     set delta 1e-6
 
@@ -281,7 +280,7 @@ proc lubnis::nodal::solve_dc {devices tables passives vdd vtune {start {}}} {
 proc lubnis::nodal::operating {devices tables passives voltages} {
     set supply 0.0
     set points {}
-    foreach branch [branches $devices $passives] {
+    foreach branch [branches $devices] {
         lassign $branch device from to
         set current [branch_current $tables $passives $device $voltages]
         if {$from eq "vdd"} {
@@ -571,7 +570,6 @@ proc lubnis::nodal::response {system modes net} {
     set full_start [lubnis::matrix::expand $state $start]
 
     set vectors [dict get $modes vectors]
-    set count [llength $vectors]
     set columns {}
     for {set row 0} {$row < [llength $start]} {incr row} {
         lappend columns [lmap vector $vectors {lindex $vector $row}]
@@ -653,18 +651,20 @@ proc lubnis::nodal::decay {values amplitudes} {
         set step [expr {$fastest > 0 ? min(1e-9, 0.2 / $fastest) : 1e-9}]
         set time [expr {min($window, $time + max(1e-13, $step))}]
     }
+    # Nearly equal poles give large amplitudes that cancel, and a peak
+    # within rounding of them cannot be timed.
+    if {$peak < 1e6 * 2.2e-16 * $total} {
+        error "the port response ([format %.3g $peak] V) is within the rounding of its modes ([format %.3g $total] V)"
+    }
     set threshold [expr {$fraction * $peak}]
     if {abs([lindex $samples end]) > $threshold} {
         return [dict create decay_ns 1000.0 peak $peak]
     }
-    set last -1
+    set last 0
     for {set index 0} {$index < [llength $samples]} {incr index 2} {
         if {abs([lindex $samples $index+1]) > $threshold} {
             set last $index
         }
-    }
-    if {$last < 0} {
-        error "no sample above the threshold"
     }
     # crossing between the last sample above and the next one
     set low [lindex $samples $last]
@@ -1028,6 +1028,9 @@ proc lubnis::nodal::main {root arguments} {
     set jobs [dict get $options --jobs]
     if {$jobs eq {}} {
         set jobs [exec nproc]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "--jobs is $jobs"
     }
     set tables [tables [dict get $options --tables] $corner]
     set out [file join [dict get $options --out] $name]
