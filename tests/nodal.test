@@ -193,6 +193,15 @@ namespace eval lubnis::test::nodal {
             [list [namespace current]::stub {1.2.3}]
     } -returnCodes error -result {transient decay for gate1 at vtune 0.0 is 1.2.3}
 
+    test nodal-3.7 {the transient path runs the pulse test of the design point's netlist} -body {
+        set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+        set condition [dict merge [dict get [lubnis::spec::corners [file join $root signoff neg_inductor.limits.toml]] tt] {vdd 3.3}]
+        set found [lubnis::nodal::transient $design $condition [file join $output transient] 2 {{3.3 gate2}}]
+        set decay [dict get $found {3.3 gate2}]
+        list [dict keys $found] [expr {$decay > 1 && $decay < 100}] \
+            [file exists [file join $output transient vtune3p3_0 run.log]]
+    } -result {{{3.3 gate2}} 1 1}
+
     # WORST CONDITION
     test nodal-4.1 {worst conditions are found in either order} -body {
         set one {ratio 1.52 flat_dev_pct 9 q_min 3.4 decay_ns 120 idd_ma 3.1}
