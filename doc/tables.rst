@@ -98,4 +98,4 @@ At g_m/I_D = 10 S/A (L = 1 µm, tt) the answer's current density is 1.4 % above 
 Run time
 --------
 
-In five runs of .ci/run pinned to two cores, each corner's ngspice run took 9.5 to 16.5 s and the tables stage 38 to 59 s in all, with the same decks. The stage prints its time on every run.
+In the run of .ci/run pinned to two cores on the commit that added the nodal model (four corners, nine V_SB values), each corner's ngspice run took 16.3 to 18.7 s and the tables stage 90 s in all. The stage prints its time on every run.

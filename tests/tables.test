@@ -416,6 +416,10 @@ namespace eval lubnis::test::tables {
         list [lubnis::lookup::value $table id {vgs 0.5 l 1}] [lubnis::lookup::value $table gm {vgs 1 l 1.5}]
     } -result {1.5 6.0}
 
+    test tables-5.10 {an axis value written two ways fails} -body {
+        refused two_spellings.tsv
+    } -match glob -result {1 {*two_spellings.tsv: l 1* is written both as 1* and as 1*}}
+
     # GM/ID QUERIES
     test tables-6.1 {the g_m/I_D of a grid point returns that point} -body {
         set row [dict get [rows [file join $reduced nfet_g5v0d10v5_tt.tsv]] {1.2 1.6 0.0 1.0}]

@@ -102,6 +102,13 @@ proc lubnis::lookup::load {path} {
         set texts [lsort -real [lmap key [array names axis_values $axis,*] {
             string range $key [string length $axis,] end
         }]]
+        set previous {}
+        foreach text $texts {
+            if {$previous ne {} && double($previous) == double($text)} {
+                error "$path: $axis $text is written both as $previous and as $text"
+            }
+            set previous $text
+        }
         set index [dict create]
         set position 0
         foreach text $texts {
