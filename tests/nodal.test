@@ -199,7 +199,7 @@ namespace eval lubnis::test::nodal {
         set found [lubnis::nodal::transient $design $condition [file join $output transient] 2 {{3.3 gate2}}]
         set decay [dict get $found {3.3 gate2}]
         list [dict keys $found] [expr {$decay > 1 && $decay < 100}] \
-            [file exists [file join $output transient vtune3p3_0 run.log]]
+            [file exists [file join $output transient run vtune3p3_0 run.log]]
     } -result {{{3.3 gate2}} 1 1}
 
     # WORST CONDITION

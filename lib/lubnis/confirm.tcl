@@ -398,10 +398,20 @@ proc lubnis::confirm::kit {} {
 # One run folder and one ngspice process for each condition. Returns
 # condition -> figure -> value, or fails without any figures.
 proc lubnis::confirm::run {block conditions benches out jobs} {
-    set kit [kit]
-    set expected [expected $benches]
-    set runs {}
+    set runs [dict create]
     dict for {name condition} $conditions {
+        dict set runs $name [list $condition $benches]
+    }
+    runs $block $runs $out $jobs
+}
+
+# The same for runs that each carry their own condition and benches, as
+# name -> {condition benches}.
+proc lubnis::confirm::runs {block runs out jobs} {
+    set kit [kit]
+    set folders {}
+    dict for {name entry} $runs {
+        lassign $entry condition benches
         set folder [file join $out run $name]
         file delete -force $folder
         file mkdir $folder
@@ -409,13 +419,13 @@ proc lubnis::confirm::run {block conditions benches out jobs} {
         puts -nonewline $channel [deck "neg_inductor confirmation at $name" $condition $block $benches $kit]
         close $channel
         lubnis::ngspice::init $folder
-        lappend runs $name $folder
+        lappend folders $name $folder
     }
-    set results [lubnis::ngspice::simulate $runs $jobs]
+    set results [lubnis::ngspice::simulate $folders $jobs]
 
     set failures {}
     set figures [dict create]
-    dict for {name folder} $runs {
+    dict for {name folder} $folders {
         set result [dict get $results $name]
         try {
             if {[dict get $result status] != 0} {
@@ -428,7 +438,7 @@ proc lubnis::confirm::run {block conditions benches out jobs} {
                 }
                 error "ngspice failed: $reason"
             }
-            dict set figures $name [figures [dict get $result log] $expected]
+            dict set figures $name [figures [dict get $result log] [expected [lindex [dict get $runs $name] 1]]]
         } on error message {
             lappend failures "$name: $message (run folder $folder)"
         }

@@ -534,7 +534,14 @@ proc lubnis::nodal::modes {system} {
         set imaginary [lubnis::matrix::expand $state [lmap entry $vector {lindex $entry 1}]]
         lappend full [lmap re $real im $imaginary {list $re $im}]
     }
-    dict create state $state values [dict get $modes values] vectors [dict get $modes vectors] full $full
+    # eigenvectors as columns, factored once for every net's kick
+    set vectors [dict get $modes vectors]
+    set columns {}
+    for {set row 0} {$row < [llength [lindex $vectors 0]]} {incr row} {
+        lappend columns [lmap vector $vectors {lindex $vector $row}]
+    }
+    dict create state $state values [dict get $modes values] vectors $vectors full $full \
+        factors [lubnis::matrix::factor $columns]
 }
 
 # stable when every pole lies left of the axis, unstable when one lies right
@@ -570,11 +577,7 @@ proc lubnis::nodal::response {system modes net} {
     set full_start [lubnis::matrix::expand $state $start]
 
     set vectors [dict get $modes vectors]
-    set columns {}
-    for {set row 0} {$row < [llength $start]} {incr row} {
-        lappend columns [lmap vector $vectors {lindex $vector $row}]
-    }
-    set weights [lindex [lubnis::matrix::csolve $columns [list [lmap value $start {list $value 0.0}]]] 0]
+    set weights [lindex [lubnis::matrix::substitute [dict get $modes factors] [list [lmap value $start {list $value 0.0}]]] 0]
 
     # modal sum must give the start back
     set scale 0.0
@@ -743,15 +746,12 @@ proc lubnis::nodal::settle {result transient} {
 # large for the linear model, spread over the jobs, each group with its own
 # pulse-free reference.
 proc lubnis::nodal::transient {design condition folder jobs pending} {
-    set block [lubnis::netlist::block $design]
-    set kit [lubnis::confirm::kit]
     set by_end [dict create]
     foreach item $pending {
         lassign $item vtune net
         dict lappend by_end $vtune $net
     }
-    set runs {}
-    set benches_of [dict create]
+    set runs [dict create]
     dict for {vtune nets} $by_end {
         set count [expr {min($jobs, [llength $nets])}]
         for {set group 0} {$group < $count} {incr group} {
@@ -759,33 +759,18 @@ proc lubnis::nodal::transient {design condition folder jobs pending} {
             for {set index $group} {$index < [llength $nets]} {incr index $count} {
                 lappend members [lindex $nets $index]
             }
-            set name [lubnis::confirm::label $vtune]_$group
-            set run [file join $folder $name]
-            file delete -force $run
-            file mkdir $run
-            set benches [dict create pulse [dict create nets $members ends [list $vtune]]]
-            set channel [open [file join $run deck.spice] w]
-            puts -nonewline $channel [lubnis::confirm::deck "neg_inductor pulse at $name" $condition $block $benches $kit]
-            close $channel
-            lubnis::ngspice::init $run
-            lappend runs $name $run
-            dict set benches_of $name [list $vtune $members $benches]
+            dict set runs [lubnis::confirm::label $vtune]_$group \
+                [list $condition [dict create pulse [dict create nets $members ends [list $vtune]]]]
         }
     }
-    set results [lubnis::ngspice::simulate $runs $jobs]
+    set figures [lubnis::confirm::runs [lubnis::netlist::block $design] $runs $folder $jobs]
     set found [dict create]
-    dict for {name run} $runs {
-        lassign [dict get $benches_of $name] vtune members benches
-        set result [dict get $results $name]
-        if {[dict get $result status] != 0} {
-            error "pulse transient $name failed: [dict get $result message] (run folder $run)"
-        }
-        if {[catch {lubnis::confirm::figures [dict get $result log] [lubnis::confirm::expected $benches]} figures]} {
-            error "pulse transient $name: $figures (run folder $run)"
-        }
+    dict for {name entry} $runs {
+        set pulse [dict get [lindex $entry 1] pulse]
+        set vtune [lindex [dict get $pulse ends] 0]
         set end [lubnis::confirm::label $vtune]
-        foreach net $members {
-            dict set found [list $vtune $net] [dict get $figures pulse.$end.$net.decay_ns]
+        foreach net [dict get $pulse nets] {
+            dict set found [list $vtune $net] [dict get $figures $name pulse.$end.$net.decay_ns]
         }
     }
     return $found
@@ -812,8 +797,9 @@ proc lubnis::nodal::evaluate {design condition tables {transient {}}} {
         set vtune [expr {[lindex $ends 1] * ($step / double($tune_steps))}]
         set dc [solve_dc $devices $tables $passives $vdd $vtune $start]
         set start [dict get $dc voltages]
-        dict set points $vtune $start
-        set system [matrices [elements $devices $tables $passives $start]]
+        set elements [elements $devices $tables $passives $start]
+        set system [matrices $elements]
+        dict set points $vtune [list $start $elements $system]
         lassign [impedance $system port $reference_frequency] real imaginary
         lappend tune [list $vtune [expr {-1e9 * $imaginary / (2.0 * acos(-1) * $reference_frequency)}]]
     }
@@ -824,10 +810,8 @@ proc lubnis::nodal::evaluate {design condition tables {transient {}}} {
     set result [dict create condition $condition nets $nets ends $ends tune $tune ratio $ratio]
     set sweeps {}
     foreach vtune $ends {
-        set voltages [dict get $points $vtune]
+        lassign [dict get $points $vtune] voltages elements system
         set operating [operating $devices $tables $passives $voltages]
-        set elements [elements $devices $tables $passives $voltages]
-        set system [matrices $elements]
         set rows [sweep $system]
         lappend sweeps $rows
         lassign [impedance $system port $reference_frequency] real imaginary
