@@ -95,6 +95,37 @@ The trip point of inverter 1 from the tables is within 1 mV of a DC sweep of the
 
 At g_m/I_D = 10 S/A (L = 1 µm, tt) the answer's current density is 1.4 % above an operating point at the returned V_GS, and the g_m/I_D there is 10.15 S/A (the operating point of tables-6.6, which holds both to 3 %). In weak inversion one 50 mV step spans a factor of about three in current, so queries there are coarser. None above 10 S/A was compared.
 
+Cache
+-----
+
+Parsing a corner's three tables with full checks takes about 7 s, so `lubnis::tables::load PATH` reads a table through a cache file beside its .tsv (same folder and stem, suffix .cache). It returns exactly what `lubnis::lookup::load PATH` returns, with the same keys and order of figures, the doubles bit-identical and the path of the .tsv. Note that the figures come back as doubles and not as the text of the .tsv, so 0.00000000e+00 prints as 0.0.
+
+The cache begins with a short text header: the version word (lubnis-table-cache 1), the size and crc32 of the .tsv, a crc32 of lubnis::lookup::load itself, the table header, axes, grid, strides, figures, the counts of points and values, the crc32 of the payload and last the crc32 of the header. The payload follows, every figure in turn as little-endian doubles (`binary format q*`) in grid order. Grid values are written with the fewest digits, from 15 to 17, that read back to the same double.
+
+Every load reads the .tsv and compares its size and crc with the cache. The cache is rebuilt from the .tsv through lubnis::lookup::load when it is missing, when the .tsv's size or crc differs, or when lubnis::lookup::load has changed, and one line on stderr names the rebuilt cache. It is written under a temporary name in the same folder and renamed into place, so another process never reads half a cache. When the folder cannot be written, the parsed table is returned and stderr says so. `lubnis tables` writes the cache of every table after all the .tsv files are in place.
+
+A garbled cache fails, and the message names the file, says what is wrong and asks for the file to be deleted (the next load then rebuilds it) or the tables rewritten with `lubnis tables`. A garbled cache is never read and never replaced by a load. These faults count as garbled:
+
+- a first line other than lubnis-table-cache and a version, or a version other than 1
+- a header line that cannot be read, a missing field or a wrong header crc
+- points, values or strides that do not match the grid
+- a payload shorter or longer than its count of values, or a wrong payload crc
+
+A missing or garbled .tsv fails with the message of lubnis::lookup::load, whether a cache is present or not. A path that ends in .cache is refused, because it would name itself as its own cache, and `lubnis::tables::write_cache` refuses a table that was read from another file. `make tables` does not mend a garbled cache while its .tsv is up to date, because the make rule watches only the .tsv files, so the message asks for the cache to be deleted. The cases are tables-11.1 to tables-11.21.
+
+The three tt tables load from their caches in 186 to 213 ms on one core of an otherwise quiet machine (15 runs on copies in build/tests/cache_work), and in up to 390 ms while another busy process shared the machine. Each transistor table spends about 25 ms reading its .tsv for the crc, 13 ms reading and checking its cache and 65 ms in `binary scan`. Rebuilding the three caches took 7.1 s, and `lubnis tables` spends about this much more on every corner it writes. The load time was measured from the top of the repository with
+
+.. code-block:: sh
+
+   taskset -c 1 tclsh <<'EOF'
+   foreach file {tables lookup} {source lib/lubnis/$file.tcl}
+   set start [clock microseconds]
+   foreach device {nfet_g5v0d10v5 pfet_g5v0d10v5 varactor} {
+       set table($device) [lubnis::tables::load build/tests/cache_work/${device}_tt.tsv]
+   }
+   puts "[expr {([clock microseconds] - $start) / 1000}] ms"
+   EOF
+
 Run time
 --------
 

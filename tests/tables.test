@@ -227,7 +227,7 @@ namespace eval lubnis::test::tables {
     test tables-1.1 {the limits file gives the three corners with their passive corners} -body {
         set corners [lubnis::spec::corners $limits]
         list [dict keys $corners] [dict get $corners ff_cold] [dict get $corners tt res]
-    } -result {{tt ff_cold ss_hot} {process ff vdd 3.3 temp -40 res low cap low} typical}
+    } -result {{tt ff_cold ss_hot} {process ff vdd 3.3 temp -40 res low cap low law flat tables ff_cold} typical}
 
     test tables-1.2 {a garbled corner line fails and names it} -body {
         lubnis::spec::corners [file join $cases limits_garbled_corner.toml]
@@ -660,6 +660,311 @@ namespace eval lubnis::test::tables {
         }
         return $wrong
     } -result {}
+
+    # TABLE CACHE
+    # Every case works on copies in its own folder under build/tests, so no
+    # cache is written beside the committed tables.
+    variable parses 0
+
+    proc cache_folder {name args} {
+        variable output
+        set folder [file join $output cache $name]
+        file delete -force $folder
+        file mkdir $folder
+        foreach source $args {
+            file copy $source $folder
+        }
+        return $folder
+    }
+
+    proc bytes {path} {
+        set channel [open $path rb]
+        set content [read $channel]
+        close $channel
+        return $content
+    }
+
+    proc overwrite {path content} {
+        set channel [open $path wb]
+        puts -nonewline $channel $content
+        close $channel
+    }
+
+    # Counts the parses of a .tsv, to tell a load from the cache apart.
+    proc counted {args} {
+        variable parses
+        incr parses
+    }
+
+    proc count_parses {} {
+        variable parses 0
+        trace add execution ::lubnis::lookup::load enter [namespace code counted]
+    }
+
+    proc stop_counting {} {
+        trace remove execution ::lubnis::lookup::load enter [namespace code counted]
+    }
+
+    # What differs between two loaded tables, doubles compared bit for bit.
+    proc differences {cached parsed} {
+        set wrong {}
+        if {[dict keys $cached] ne [dict keys $parsed]} {
+            lappend wrong keys
+        }
+        foreach key {path header axes strides figures} {
+            if {[dict get $cached $key] ne [dict get $parsed $key]} {
+                lappend wrong $key
+            }
+        }
+        foreach key {grid data} {
+            if {[dict keys [dict get $cached $key]] ne [dict keys [dict get $parsed $key]]} {
+                lappend wrong "$key names"
+                continue
+            }
+            dict for {name values} [dict get $parsed $key] {
+                if {[binary format q* [dict get $cached $key $name]] ne [binary format q* $values]} {
+                    lappend wrong "$key $name"
+                }
+            }
+        }
+        return $wrong
+    }
+
+    # Builds the cache of the reduced varactor table, spoils it with an edit
+    # of its bytes and loads again. Returns the status, the message and
+    # whether the spoiled cache was left as it was.
+    proc spoiled_cache {name edit} {
+        variable reduced
+        set folder [cache_folder $name [file join $reduced varactor_tt.tsv]]
+        set path [file join $folder varactor_tt.tsv]
+        set cache [file join $folder varactor_tt.cache]
+        lubnis::tables::load $path
+        overwrite $cache [apply [list content $edit [namespace current]] [bytes $cache]]
+        set spoiled [bytes $cache]
+        set status [catch {lubnis::tables::load $path} message]
+        list $status $message [expr {[bytes $cache] eq $spoiled}]
+    }
+
+    # Edits the text header and writes a matching header crc, so that the
+    # checks behind the crc are reached.
+    proc resealed {content from to} {
+        set end [string first "\nheader_crc " $content]
+        set text [string map [list $from $to] [string range $content 0 $end]]
+        set rest [string range $content [expr {[string first \n $content [expr {$end + 1}]] + 1}] end]
+        return "${text}header_crc [zlib crc32 $text]\n$rest"
+    }
+
+    set built_line "rebuilt *varactor_tt.cache, because there was none\n"
+    set garbled_tail "; delete it and the next load rebuilds it from *varactor_tt.tsv, or rewrite the tables with lubnis tables"
+
+    test tables-11.1 {a value edited in place, same size, rebuilds the cache and is read} -body {
+        set folder [cache_folder edited [file join $reduced varactor_tt.tsv]]
+        set path [file join $folder varactor_tt.tsv]
+        lubnis::tables::load $path
+        set before [bytes $path]
+        overwrite $path [string map {3.01449e-15 3.01448e-15} $before]
+        set table [lubnis::tables::load $path]
+        list [expr {[file size $path] == [string length $before]}] \
+            [expr {[zlib crc32 [bytes $path]] != [zlib crc32 $before]}] \
+            [lubnis::lookup::value $table c {vgs -3.3 vbs 0 l 1}] \
+            [lubnis::lookup::value [lubnis::tables::load $path] c {vgs -3.3 vbs 0 l 1}]
+    } -match glob -result {1 1 3.01448e-15 3.01448e-15} \
+        -errorOutput "${built_line}rebuilt *varactor_tt.cache, because *varactor_tt.tsv has changed\n"
+
+    test tables-11.2 {a .tsv that gained a repeated row fails as the parser does} -body {
+        set folder [cache_folder gained [file join $reduced varactor_tt.tsv]]
+        set path [file join $folder varactor_tt.tsv]
+        lubnis::tables::load $path
+        set text [bytes $path]
+        overwrite $path "$text[lindex [split [string trim $text] \n] end]\n"
+        catch {lubnis::lookup::load $path} parser
+        list [catch {lubnis::tables::load $path} message] [expr {$message eq $parser}] $message
+    } -match glob -result {1 1 {*varactor_tt.tsv:155: the same grid point as line 154}} -errorOutput $built_line
+
+    test tables-11.3 {a .tsv that lost a row fails as the parser does} -body {
+        set folder [cache_folder lost [file join $reduced varactor_tt.tsv]]
+        set path [file join $folder varactor_tt.tsv]
+        lubnis::tables::load $path
+        overwrite $path [join [lrange [split [bytes $path] \n] 0 end-2] \n]\n
+        catch {lubnis::lookup::load $path} parser
+        list [catch {lubnis::tables::load $path} message] [expr {$message eq $parser}] $message
+    } -match glob -result {1 1 {*varactor_tt.tsv: 137 rows for a grid of 138 points}} -errorOutput $built_line
+
+    test tables-11.4 {rows that widen the grid, then their removal, each rebuild the cache} -body {
+        set folder [cache_folder widened [file join $cases tables_bad good.tsv]]
+        set path [file join $folder good.tsv]
+        lubnis::tables::load $path
+        set before [bytes $path]
+        overwrite $path "${before}2\t1\t5\t10\n2\t2\t6\t12\n"
+        set wide [lubnis::tables::load $path]
+        overwrite $path $before
+        set narrow [lubnis::tables::load $path]
+        list [dict get $wide grid vgs] [lubnis::lookup::value $wide id {vgs 2 l 2}] [dict get $narrow grid vgs]
+    } -match glob -result {{0.0 1.0 2.0} 6.0 {0.0 1.0}} \
+        -errorOutput "rebuilt *good.cache, because there was none\nrebuilt *good.cache, because *good.tsv has changed\nrebuilt *good.cache, because *good.tsv has changed\n"
+
+    test tables-11.5 {a cache one byte short fails, names the file and is left as it was} -body {
+        spoiled_cache short {string range $content 0 end-1}
+    } -match glob -result "1 {table cache *varactor_tt.cache is garbled: the payload is 2207 bytes, 276 values need 2208$garbled_tail} 1" \
+        -errorOutput $built_line
+
+    test tables-11.6 {a cache one byte long fails} -body {
+        spoiled_cache long {string cat $content x}
+    } -match glob -result "1 {table cache *varactor_tt.cache is garbled: the payload is 2209 bytes, 276 values need 2208$garbled_tail} 1" \
+        -errorOutput $built_line
+
+    test tables-11.7 {a cache cut inside its text header fails} -body {
+        spoiled_cache header_cut {string range $content 0 99}
+    } -match glob -result "1 {table cache *varactor_tt.cache is garbled: the header has no header_crc line$garbled_tail} 1" \
+        -errorOutput $built_line
+
+    test tables-11.8 {one payload byte changed fails} -body {
+        spoiled_cache payload_byte {
+            string replace $content end-100 end-100 [format %c [expr {[scan [string index $content end-100] %c] ^ 1}]]
+        }
+    } -match glob -result "1 {table cache *varactor_tt.cache is garbled: the payload crc is wrong$garbled_tail} 1" \
+        -errorOutput $built_line
+
+    test tables-11.9 {a changed header value and an unreadable header line fail} -body {
+        list [lrange [spoiled_cache header_value {string map {"header corner tt" "header corner ts"} $content}] 1 2] \
+            [lrange [spoiled_cache header_line {string map {"\npoints " "\npoints: "} $content}] 1 2]
+    } -match glob -result [list "{table cache *varactor_tt.cache is garbled: the header crc is wrong$garbled_tail} 1" \
+        "{table cache *varactor_tt.cache is garbled: cannot read header line *$garbled_tail} 1"] \
+        -errorOutput $built_line$built_line
+
+    test tables-11.10 {an unknown version and a file that is no cache fail} -body {
+        list [lindex [spoiled_cache version {string map {"lubnis-table-cache 1\n" "lubnis-table-cache 2\n"} $content}] 1] \
+            [lindex [spoiled_cache tsv_text {return "# table: varactor\n"}] 1]
+    } -match glob -result [list "table cache *varactor_tt.cache is garbled: unknown version 2, this reader knows 1$garbled_tail" \
+        "table cache *varactor_tt.cache is garbled: the first line is not lubnis-table-cache and a version$garbled_tail"] \
+        -errorOutput $built_line$built_line
+
+    test tables-11.11 {counts that do not match the grid fail behind a good header crc} -body {
+        lmap {from to} {"\npoints 138\n" "\npoints 137\n" "\nvalues 276\n" "\nvalues 277\n" "\nstrides 1 23 69\n" "\nstrides 1 23 68\n"} {
+            lrange [spoiled_cache counts "resealed \$content [list $from] [list $to]"] 0 1
+        }
+    } -match glob -result [list "1 {table cache *garbled: 137 points for a grid of 138$garbled_tail}" \
+        "1 {table cache *garbled: 277 values for 2 figures on 138 points$garbled_tail}" \
+        "1 {table cache *garbled: strides 1 23 68 do not match the grid$garbled_tail}"] \
+        -errorOutput $built_line$built_line$built_line
+
+    test tables-11.12 {a missing cache is rebuilt, and the next load reads it without parsing} -setup {
+        count_parses
+    } -body {
+        set folder [cache_folder missing [file join $reduced nfet_g5v0d10v5_tt.tsv]]
+        set path [file join $folder nfet_g5v0d10v5_tt.tsv]
+        set first [lubnis::tables::load $path]
+        set exists [file exists [file join $folder nfet_g5v0d10v5_tt.cache]]
+        set second [lubnis::tables::load $path]
+        list $exists $parses [differences $second $first]
+    } -cleanup {
+        stop_counting
+    } -match glob -result {1 1 {}} -errorOutput "rebuilt *nfet_g5v0d10v5_tt.cache, because there was none\n"
+
+    test tables-11.13 {each reduced table from its cache equals the parsed table exactly} -setup {
+        count_parses
+    } -body {
+        set devices {nfet_g5v0d10v5 pfet_g5v0d10v5 varactor}
+        set folder [cache_folder exact {*}[lmap device $devices {file join $reduced ${device}_tt.tsv}]]
+        set wrong {}
+        foreach device $devices {
+            set path [file join $folder ${device}_tt.tsv]
+            set parsed [lubnis::lookup::load $path]
+            lubnis::tables::write_cache $path $parsed
+            set cached [lubnis::tables::load $path]
+            foreach difference [differences $cached $parsed] {
+                lappend wrong "$device $difference"
+            }
+        }
+        list $wrong $parses
+    } -cleanup {
+        stop_counting
+    } -result {{} 3} -errorOutput {}
+
+    test tables-11.14 {with a cache in place, a missing or garbled .tsv fails as the parser does} -body {
+        set folder [cache_folder bad_source [file join $cases tables_bad good.tsv]]
+        set path [file join $folder good.tsv]
+        lubnis::tables::write_cache $path [lubnis::lookup::load $path]
+        file rename $path $path.kept
+        set missing [list [catch {lubnis::tables::load $path} message] $message]
+        file copy [file join $cases tables_bad garbled_value.tsv] $path
+        catch {lubnis::lookup::load $path} parser
+        list $missing [catch {lubnis::tables::load $path} message] [expr {$message eq $parser}]
+    } -match glob -result {{1 {no table at *good.tsv}} 1 1} -errorOutput {}
+
+    test tables-11.15 {a cache that cannot be written still gives the parsed table} -body {
+        set folder [cache_folder unwritable [file join $reduced varactor_tt.tsv]]
+        set path [file join $folder varactor_tt.tsv]
+        set cache [file join $folder varactor_tt.cache]
+        file mkdir [file join $cache.[pid].partial blocked]
+        set table [lubnis::tables::load $path]
+        list [differences $table [lubnis::lookup::load $path]] [file exists $cache]
+    } -match glob -result {{} 0} \
+        -errorOutput "cannot write *varactor_tt.cache: *; *varactor_tt.tsv was read without it\n"
+
+    test tables-11.16 {a changed parser rebuilds the cache} -setup {
+        set arguments [info args ::lubnis::lookup::load]
+        set body [info body ::lubnis::lookup::load]
+    } -body {
+        set folder [cache_folder parser [file join $reduced varactor_tt.tsv]]
+        set path [file join $folder varactor_tt.tsv]
+        lubnis::tables::load $path
+        proc ::lubnis::lookup::load $arguments "$body\n"
+        lubnis::tables::load $path
+        return
+    } -cleanup {
+        proc ::lubnis::lookup::load $arguments $body
+    } -match glob -errorOutput "${built_line}rebuilt *varactor_tt.cache, because lubnis::lookup::load has changed\n"
+
+    test tables-11.17 {write_cache refuses a table whose figure is short of the grid} -body {
+        set folder [cache_folder short_figure [file join $cases tables_bad good.tsv]]
+        set path [file join $folder good.tsv]
+        set table [lubnis::lookup::load $path]
+        dict set table data gm [lrange [dict get $table data gm] 0 end-1]
+        list [catch {lubnis::tables::write_cache $path $table} message] $message \
+            [file exists [file join $folder good.cache]]
+    } -match glob -result {1 {cannot cache *good.tsv: gm has 3 values for a grid of 4 points} 0}
+
+    test tables-11.18 {lubnis tables leaves a cache beside each table, read without parsing} -setup {
+        count_parses
+    } -body {
+        set result [command cached {--corners tt --grid coarse}]
+        set folder [file join $output cached]
+        foreach device {nfet_g5v0d10v5 pfet_g5v0d10v5 varactor} {
+            lubnis::tables::load [file join $folder ${device}_tt.tsv]
+        }
+        list [lindex $result 0] [lsort [glob -nocomplain -directory $folder -tails *.cache *.partial]] $parses
+    } -cleanup {
+        stop_counting
+    } -result {0 {nfet_g5v0d10v5_tt.cache pfet_g5v0d10v5_tt.cache varactor_tt.cache} 0} -errorOutput {}
+
+    test tables-11.19 {axis values of 17 digits, a negative zero and a non-ASCII header read back exactly} -body {
+        set folder [cache_folder digits]
+        set path [file join $folder digits.tsv]
+        set channel [open $path w]
+        puts $channel "# table: nfet_g5v0d10v5\n# generator: written for tests/tables.test\n# kit: sky130A\n# corner: tt"
+        puts $channel "# temp: 27 \u00b0C\n# axes: vgs\n# units: V A/um\nvgs\tid\n-0\t1\n0.30000000000000004\t2\n1.0000000000000002\t-0"
+        close $channel
+        lubnis::tables::load $path
+        set cached [lubnis::tables::load $path]
+        list [differences $cached [lubnis::lookup::load $path]] [dict get $cached header temp]
+    } -result [list {} "27 \u00b0C"] -match glob -errorOutput "rebuilt *digits.cache, because there was none\n"
+
+    test tables-11.20 {write_cache refuses a table read from another .tsv} -body {
+        set folder [cache_folder other_table [file join $cases tables_bad good.tsv] [file join $reduced varactor_tt.tsv]]
+        set path [file join $folder good.tsv]
+        set table [lubnis::lookup::load [file join $folder varactor_tt.tsv]]
+        list [catch {lubnis::tables::write_cache $path $table} message] $message \
+            [file exists [file join $folder good.cache]]
+    } -match glob -result {1 {cannot cache *good.tsv: the table was read from *varactor_tt.tsv} 0}
+
+    test tables-11.21 {a path that ends in .cache is refused and left as it was} -body {
+        set folder [cache_folder cache_suffix [file join $cases tables_bad good.tsv]]
+        set path [file join $folder good.cache]
+        file rename [file join $folder good.tsv] $path
+        set before [bytes $path]
+        list [catch {lubnis::tables::load $path} message] $message [expr {[bytes $path] eq $before}]
+    } -match glob -result {1 {*good.cache is a cache, not a table} 1} -errorOutput {}
 
     cleanupTests
 }

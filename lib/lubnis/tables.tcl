@@ -14,7 +14,7 @@ namespace eval lubnis::tables {
             vsb {0 0.25 0.5 0.75 1 1.25 1.5 1.75 2}
             varactor_lengths {0.5 1 2 4.1}
             varactor_vgs {-3.3 3.3 0.1}
-            varactor_vbs {0 0.6 1.2 1.8 2.4 3 3.6}
+            varactor_vbs {-0.3 0 0.6 1.2 1.8 2.4 3 3.6}
         }
         coarse {
             lengths {0.5 1}
@@ -541,7 +541,325 @@ proc lubnis::tables::main {root arguments} {
         }
         error "no table written: $message"
     }
+
+    # Each cache is made from its .tsv as it now lies on disk.
+    foreach {path content} $tables {
+        set stamp [source_stamp $path]
+        if {[catch {store_cache $path [lubnis::lookup::load $path] $stamp} message]} {
+            error "tables written, but not their caches: $message"
+        }
+    }
     foreach {path content} $tables {
         puts $path
+        puts [cache_path $path]
     }
+}
+
+# CACHE
+# A table cache sits beside its .tsv and holds the loaded table, the figures
+# as little-endian doubles. It is trusted only while the .tsv's size and crc
+# and the reader's own crc are those it records.
+namespace eval lubnis::tables {
+    variable cache_word lubnis-table-cache
+    variable cache_version 1
+}
+
+# A path that ends in .cache already would name itself as its cache, and a
+# rebuild would write over it, so it is refused.
+proc lubnis::tables::cache_path {path} {
+    set cache [file rootname $path].cache
+    if {$cache eq $path} {
+        error "$path is a cache, not a table"
+    }
+    return $cache
+}
+
+# Size and crc of a .tsv, read before it is parsed, so that a file changed
+# during the parse leaves a stale cache and never a wrong one.
+proc lubnis::tables::source_stamp {path} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    dict create bytes [string length $bytes] crc [zlib crc32 $bytes] reader [reader_crc]
+}
+
+# A change to the parser rebuilds every cache, because the cache must give
+# what the parser gives now.
+proc lubnis::tables::reader_crc {} {
+    set text [info args ::lubnis::lookup::load]\n[info body ::lubnis::lookup::load]\n$::lubnis::lookup::row
+    zlib crc32 [encoding convertto utf-8 $text]
+}
+
+# Shortest of 15 to 17 digits that reads back to the same double.
+proc lubnis::tables::exact_text {value} {
+    foreach digits {15 16} {
+        set text [format %.${digits}g $value]
+        if {$text == $value} {
+            return $text
+        }
+    }
+    format %.17g $value
+}
+
+# The stamp is taken now, so the table must have been read from this .tsv
+# as it lies on disk. A table read from another file is refused.
+proc lubnis::tables::write_cache {path table} {
+    if {[file normalize [dict get $table path]] ne [file normalize $path]} {
+        error "cannot cache $path: the table was read from [dict get $table path]"
+    }
+    store_cache $path $table [source_stamp $path]
+}
+
+proc lubnis::tables::store_cache {path table stamp} {
+    variable cache_word
+    variable cache_version
+    set cache [cache_path $path]
+    set header [dict get $table header]
+    set axes [dict get $table axes]
+    set grid [dict get $table grid]
+    set figures [dict get $table figures]
+
+    # Shape checks
+    if {![dict exists $header axes] || [dict get $header axes] ne $axes} {
+        error "cannot cache $path: the axes are not those of its header"
+    }
+    set points 1
+    set strides {}
+    foreach axis $axes {
+        lappend strides $points
+        set points [expr {$points * [llength [dict get $grid $axis]]}]
+    }
+    if {$strides ne [dict get $table strides] || [lsort -unique $axes] ne [lsort [dict keys $grid]]} {
+        error "cannot cache $path: the strides or grid do not follow the axes"
+    }
+    set unique {}
+    foreach figure $figures {
+        if {$figure ni $unique} {
+            lappend unique $figure
+        }
+    }
+    if {$unique ne [dict keys [dict get $table data]]} {
+        error "cannot cache $path: the data are not keyed by the figures"
+    }
+
+    # Payload
+    set payload {}
+    foreach figure $figures {
+        set values [dict get $table data $figure]
+        if {[llength $values] != $points} {
+            error "cannot cache $path: $figure has [llength $values] values for a grid of $points points"
+        }
+        append payload [binary format q* $values]
+    }
+
+    # Text header
+    set lines [list "$cache_word $cache_version" \
+        "source_bytes [dict get $stamp bytes]" \
+        "source_crc [dict get $stamp crc]" \
+        "reader_crc [dict get $stamp reader]"]
+    dict for {key value} $header {
+        lappend lines "header $key $value"
+    }
+    lappend lines "axes $axes"
+    dict for {axis values} $grid {
+        lappend lines "grid [list $axis {*}[lmap value $values {exact_text $value}]]"
+    }
+    lappend lines "strides $strides" "figures [list {*}$figures]" "points $points" \
+        "values [expr {$points * [llength $figures]}]" "payload_crc [zlib crc32 $payload]"
+    set text [encoding convertto utf-8 [join $lines \n]\n]
+    append text "header_crc [zlib crc32 $text]\n"
+
+    # Temporary name in the same folder, so the rename is atomic and a
+    # reader in another process never sees half a cache.
+    set partial $cache.[pid].partial
+    try {
+        set channel [open $partial wb]
+        try {
+            puts -nonewline $channel $text
+            puts -nonewline $channel $payload
+        } finally {
+            close $channel
+        }
+        file rename -force $partial $cache
+    } on error message {
+        catch {file delete $partial}
+        error "cannot write $cache: $message"
+    }
+    return $cache
+}
+
+proc lubnis::tables::garbled {cache path problem} {
+    error "table cache $cache is garbled: $problem; delete it and the next load rebuilds it from $path, or rewrite the tables with lubnis tables"
+}
+
+# Every field of the cache as a dict, after every check that does not need
+# the .tsv. Any fault fails, so a garbled cache is never read or replaced.
+proc lubnis::tables::read_cache {cache path} {
+    variable cache_word
+    variable cache_version
+    set count {^(0|[1-9][0-9]*)$}
+    set number "^$::lubnis::lookup::number\$"
+    if {[catch {open $cache rb} channel]} {
+        garbled $cache $path "cannot open it ($channel)"
+    }
+    try {
+        set first [gets $channel]
+        if {[lindex [split $first] 0] ne $cache_word} {
+            garbled $cache $path "the first line is not $cache_word and a version"
+        }
+        if {$first ne "$cache_word $cache_version"} {
+            garbled $cache $path "unknown version [lrange [split $first] 1 end], this reader knows $cache_version"
+        }
+        set text $first\n
+        set fields [dict create header {} grid {}]
+        set ended 0
+        set line 1
+        while {[gets $channel raw] >= 0} {
+            incr line
+            if {[regexp "^header_crc (\[0-9\]+)\$" $raw -> header_crc]} {
+                if {$header_crc != [zlib crc32 $text]} {
+                    garbled $cache $path "the header crc is wrong"
+                }
+                set ended 1
+                break
+            }
+            append text $raw\n
+            if {[catch {encoding convertfrom utf-8 $raw} decoded]
+                    || ![regexp {^(\w+) (.*)$} $decoded -> key value]} {
+                garbled $cache $path "cannot read header line $line"
+            }
+            switch -- $key {
+                header {
+                    if {![regexp {^(\w+) (.*)$} $value -> name content]} {
+                        garbled $cache $path "cannot read header line $line"
+                    }
+                    dict set fields header $name $content
+                }
+                grid {
+                    if {![string is list $value] || [llength $value] < 2} {
+                        garbled $cache $path "cannot read grid line $line"
+                    }
+                    set values [lassign $value axis]
+                    foreach text_value $values {
+                        if {![regexp $number $text_value]} {
+                            garbled $cache $path "grid value $text_value of $axis is not a number"
+                        }
+                    }
+                    dict set fields grid $axis [lmap text_value $values {expr {double($text_value)}}]
+                }
+                source_bytes - source_crc - reader_crc - points - values - payload_crc {
+                    if {![regexp $count $value]} {
+                        garbled $cache $path "$key is $value"
+                    }
+                    dict set fields $key $value
+                }
+                axes - strides - figures {
+                    if {![string is list $value]} {
+                        garbled $cache $path "$key is not a list"
+                    }
+                    dict set fields $key $value
+                }
+                default {
+                    garbled $cache $path "unknown header line $key"
+                }
+            }
+        }
+        if {!$ended} {
+            garbled $cache $path "the header has no header_crc line"
+        }
+        set payload [read $channel]
+    } finally {
+        close $channel
+    }
+
+    # Counts against the grid
+    foreach key {source_bytes source_crc reader_crc axes strides figures points values payload_crc} {
+        if {![dict exists $fields $key]} {
+            garbled $cache $path "the header has no $key"
+        }
+    }
+    set header [dict get $fields header]
+    set axes [dict get $fields axes]
+    if {![dict exists $header axes] || [dict get $header axes] ne $axes} {
+        garbled $cache $path "the axes are not those of the table header"
+    }
+    set points 1
+    set strides {}
+    foreach axis $axes {
+        if {![dict exists $fields grid $axis]} {
+            garbled $cache $path "no grid line for axis $axis"
+        }
+        lappend strides $points
+        set points [expr {$points * [llength [dict get $fields grid $axis]]}]
+    }
+    if {[llength [dict keys [dict get $fields grid]]] != [llength [lsort -unique $axes]]} {
+        garbled $cache $path "a grid line for an axis that is not in the table"
+    }
+    if {$strides ne [dict get $fields strides]} {
+        garbled $cache $path "strides [dict get $fields strides] do not match the grid"
+    }
+    if {$points != [dict get $fields points]} {
+        garbled $cache $path "[dict get $fields points] points for a grid of $points"
+    }
+    set values [expr {$points * [llength [dict get $fields figures]]}]
+    if {$values != [dict get $fields values] || $values == 0} {
+        garbled $cache $path "[dict get $fields values] values for [llength [dict get $fields figures]] figures on $points points"
+    }
+    if {[string length $payload] != 8 * $values} {
+        garbled $cache $path "the payload is [string length $payload] bytes, $values values need [expr {8 * $values}]"
+    }
+    if {[zlib crc32 $payload] != [dict get $fields payload_crc]} {
+        garbled $cache $path "the payload crc is wrong"
+    }
+    dict set fields strides $strides
+    dict set fields payload $payload
+    return $fields
+}
+
+# Loads a .tsv through its cache and returns what lubnis::lookup::load
+# returns. A missing or stale cache is rebuilt, and a garbled one fails.
+proc lubnis::tables::load {path} {
+    set stamp [source_stamp $path]
+    set cache [cache_path $path]
+    if {![file exists $cache]} {
+        set reason "there was none"
+    } else {
+        set fields [read_cache $cache $path]
+        if {[dict get $fields source_bytes] != [dict get $stamp bytes]
+                || [dict get $fields source_crc] != [dict get $stamp crc]} {
+            set reason "$path has changed"
+        } elseif {[dict get $fields reader_crc] != [dict get $stamp reader]} {
+            set reason "lubnis::lookup::load has changed"
+        } else {
+            set figures [dict get $fields figures]
+            set points [dict get $fields points]
+            set names {}
+            for {set index 0} {$index < [llength $figures]} {incr index} {
+                lappend names column$index
+            }
+            binary scan [dict get $fields payload] [string repeat q$points [llength $figures]] {*}$names
+            set data [dict create]
+            foreach figure $figures name $names {
+                dict set data $figure [set $name]
+            }
+            set grid [dict create]
+            foreach axis [dict get $fields axes] {
+                dict set grid $axis [dict get $fields grid $axis]
+            }
+            return [dict create path $path header [dict get $fields header] \
+                axes [dict get $fields header axes] grid $grid strides [dict get $fields strides] \
+                figures $figures data $data]
+        }
+    }
+
+    set table [lubnis::lookup::load $path]
+    if {[catch {store_cache $path $table $stamp} message]} {
+        puts stderr "$message; $path was read without it"
+    } else {
+        puts stderr "rebuilt $cache, because $reason"
+    }
+    return $table
 }
