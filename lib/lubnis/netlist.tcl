@@ -48,9 +48,18 @@ proc lubnis::netlist::transistor {name type nodes length width fingers} {
     append line "+ mult=1 m=1"
 }
 
-proc lubnis::netlist::resistor {name first second width length} {
+# Under the kit's law the body is lengthened from the length as written
+# flat, so both netlists hold the same drawn body. Ten digits keep the
+# body's factor to well under 1e-7.
+proc lubnis::netlist::resistor {name first second width length {lengthening {}}} {
     variable models
-    return "x$name $first $second vss [dict get $models resistor] W=[number $width] L=[number $length] mult=1 m=1"
+    set width [number $width]
+    set length [number $length]
+    if {$lengthening ne {}} {
+        set length [format %.10g [lubnis::passives::lengthened [dict get $lengthening parameters] \
+            $width $length [dict get $lengthening factor]]]
+    }
+    return "x$name $first $second vss [dict get $models resistor] W=$width L=$length mult=1 m=1"
 }
 
 proc lubnis::netlist::capacitor {name first second width length} {
@@ -69,8 +78,8 @@ proc lubnis::netlist::part_transistor {design part type nodes} {
     transistor $part $type $nodes [size $design $part l] [size $design $part w] [size $design $part fingers]
 }
 
-proc lubnis::netlist::part_resistor {design part first second} {
-    resistor $part $first $second [size $design $part w] [size $design $part l]
+proc lubnis::netlist::part_resistor {design part first second {lengthening {}}} {
+    resistor $part $first $second [size $design $part w] [size $design $part l] $lengthening
 }
 
 proc lubnis::netlist::part_capacitor {design part first second} {
@@ -81,7 +90,7 @@ proc lubnis::netlist::part_capacitor {design part first second} {
 # Source nodes of inverter N, its replica and (for inverter 1 of the
 # tank-hold form) the reference, with the resistors that tie them to the
 # rails. Without a degeneration entry every source sits on its rail.
-proc lubnis::netlist::sources {design stage} {
+proc lubnis::netlist::sources {design stage {lengthening {}}} {
     set part degeneration$stage
     set followers [list replica$stage replica]
     if {$stage == 1 && [dict get $design form] eq "tank_hold"} {
@@ -99,15 +108,15 @@ proc lubnis::netlist::sources {design stage} {
     set length [size $design $part l]
     set lines {}
     dict set nodes inverter$stage [dict create n degeneration_n$stage p degeneration_p$stage]
-    lappend lines [resistor ${part}_n degeneration_n$stage vss $width $length] \
-        [resistor ${part}_p vdd degeneration_p$stage $width $length]
+    lappend lines [resistor ${part}_n degeneration_n$stage vss $width $length $lengthening] \
+        [resistor ${part}_p vdd degeneration_p$stage $width $length $lengthening]
     foreach {follower prefix} $followers {
         dict set nodes $follower [dict create n ${prefix}_degeneration_n$stage p ${prefix}_degeneration_p$stage]
         foreach {side key} {n wn p wp} {
             set scaled [expr {$length * [size $design inverter$stage $key] / [size $design $follower $key]}]
             set node ${prefix}_degeneration_$side$stage
             set terminals [expr {$side eq "n" ? [list $node vss] : [list vdd $node]}]
-            lappend lines [resistor ${prefix}_${part}_$side {*}$terminals $width $scaled]
+            lappend lines [resistor ${prefix}_${part}_$side {*}$terminals $width $scaled $lengthening]
         }
     }
     list $nodes $lines
@@ -129,7 +138,27 @@ proc lubnis::netlist::degeneration_nets {design} {
 }
 
 # BLOCK
-proc lubnis::netlist::block {design} {
+# The kit's parameters and body factor at a condition with law kit, or
+# nothing for signoff's flat bodies. A condition without a law is flat.
+proc lubnis::netlist::lengthening {condition} {
+    if {$condition eq {} || ![dict exists $condition law]} {
+        return {}
+    }
+    switch -- [dict get $condition law] {
+        flat {
+            return {}
+        }
+        kit {
+            set parameters [lubnis::passives::parameters $condition]
+            return [dict create parameters $parameters factor [lubnis::passives::law $parameters]]
+        }
+        default {
+            error "condition: law is [dict get $condition law] (known: flat, kit)"
+        }
+    }
+}
+
+proc lubnis::netlist::block {design {condition {}}} {
     variable ports
     if {![dict exists $design form]} {
         error "design has no form"
@@ -138,8 +167,9 @@ proc lubnis::netlist::block {design} {
     if {$form ni {tank_hold plain}} {
         error "design: form is $form (known: tank_hold, plain)"
     }
-    lassign [sources $design 1] first first_lines
-    lassign [sources $design 2] second second_lines
+    set lengthening [lengthening $condition]
+    lassign [sources $design 1 $lengthening] first first_lines
+    lassign [sources $design 2 $lengthening] second second_lines
 
     set lines [list ".subckt neg_inductor [join $ports]"]
     lappend lines "* GYRATOR"
@@ -187,16 +217,16 @@ proc lubnis::netlist::block {design} {
         lappend lines {*}[pair $design reference \
             [list bref bref [dict get $first reference n] vss] \
             [list bref bref [dict get $first reference p] vdd]]
-        lappend lines [part_resistor $design hold_fixed tank bref] \
-            [part_resistor $design hold_switched tank hold_switch] \
+        lappend lines [part_resistor $design hold_fixed tank bref $lengthening] \
+            [part_resistor $design hold_switched tank hold_switch $lengthening] \
             [part_transistor $design hold_switch nmos {hold_switch vtune bref vss}]
     }
 
     lappend lines "* FILTERS"
     lappend lines [part_capacitor $design filter1_capacitor port gate1] \
-        [part_resistor $design filter1_resistor gate1 bias1] \
+        [part_resistor $design filter1_resistor gate1 bias1 $lengthening] \
         [part_capacitor $design filter2_capacitor tank gate2] \
-        [part_resistor $design filter2_resistor gate2 bias2]
+        [part_resistor $design filter2_resistor gate2 bias2 $lengthening]
 
     lappend lines "* TANK"
     lappend lines [part_transistor $design varactor pmos {vtune tank vtune vdd}] \
@@ -204,13 +234,13 @@ proc lubnis::netlist::block {design} {
 
     if {$form eq "tank_hold"} {
         lappend lines "* CASCODE BIAS"
-        lappend lines [part_resistor $design vcn_resistor vdd vcn] \
+        lappend lines [part_resistor $design vcn_resistor vdd vcn $lengthening] \
             [part_transistor $design vcn_diode nmos {vcn vcn vcn_source vss}] \
-            [part_resistor $design vcn_source_resistor vcn_source vss] \
+            [part_resistor $design vcn_source_resistor vcn_source vss $lengthening] \
             [part_capacitor $design vcn_capacitor vcn vss] \
-            [part_resistor $design vcp_resistor vcp vss] \
+            [part_resistor $design vcp_resistor vcp vss $lengthening] \
             [part_transistor $design vcp_diode pmos {vcp vcp vcp_source vdd}] \
-            [part_resistor $design vcp_source_resistor vdd vcp_source] \
+            [part_resistor $design vcp_source_resistor vdd vcp_source $lengthening] \
             [part_capacitor $design vcp_capacitor vcp vdd]
     }
     lappend lines ".ends neg_inductor"

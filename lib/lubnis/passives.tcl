@@ -449,34 +449,150 @@ proc lubnis::passives::geometry {w l} {
 
 # Resistance of one chain element with the node potentials given, its far
 # node included.
-proc lubnis::passives::resistance {link scope potentials} {
-    foreach pair [dict get $link value voltages] {
+proc lubnis::passives::resistance {link potentials} {
+    set voltages {}
+    foreach {from to} [dict get $link reads] {
+        lappend voltages [expr {[dict get $potentials $from] - [dict get $potentials $to]}]
+    }
+    set value [apply [dict get $link compiled] {*}$voltages]
+    if {abs($value) == Inf} {
+        error "[dict get $link value text] is not finite"
+    }
+    expr {$value * [dict get $link factor]}
+}
+
+# A chain element's value as a lambda of the voltages it reads, with every
+# parameter of the scope written in as a number. %.17g reads back as the
+# same double, so the lambda gives what evaluate gives.
+proc lubnis::passives::compile {expression scope} {
+    foreach name [dict get $expression names] {
+        if {![dict exists $scope $name]} {
+            error "no value for $name in [dict get $expression text]"
+        }
+    }
+    set arguments {}
+    set body [dict get $expression tcl]
+    foreach pair [dict get $expression voltages] {
         lassign $pair from to
-        foreach node $pair {
-            if {![dict exists $potentials $node]} {
+        set argument v[llength $arguments]
+        lappend arguments $argument
+        set body [string map [list "\[dict get \$scope v($from,$to)\]" "\$$argument"] $body]
+    }
+    foreach name [dict get $expression names] {
+        set value [dict get $scope $name]
+        if {[catch {expr {double($value)}} number]} {
+            error "$name is $value in [dict get $expression text]"
+        }
+        set literal [format %.17g $number]
+        if {![regexp {[.eEn]} $literal]} {
+            append literal .0
+        }
+        set body [string map [list "\[dict get \$scope $name\]" "($literal)"] $body]
+    }
+    list $arguments [list expr $body]
+}
+
+# Scope, chain and parasitics of one drawn size at a condition do not
+# depend on bias, so they are found once and kept.
+proc lubnis::passives::geometry_figures {parameters w l} {
+    variable memo
+    set key [list [dict get $parameters kit] [dict get $parameters condition] $w $l]
+    if {[info exists memo($key)]} {
+        return $memo($key)
+    }
+    set block [dict get $parameters resistor]
+    set scope [scope $block [dict get $parameters values] [geometry $w $l]]
+    set temp [dict get $parameters temp]
+
+    set links {}
+    foreach link [dict get $block chain] {
+        set factor 1.0
+        if {[dict exists $link tnom]} {
+            set difference [expr {$temp - [evaluate [dict get $link tnom] $scope]}]
+            set factor [expr {1.0 + [evaluate [dict get $link tc1] $scope] * $difference
+                + [evaluate [dict get $link tc2] $scope] * $difference * $difference}]
+        }
+        dict set link factor $factor
+        if {[catch {compile [dict get $link value] $scope} compiled]} {
+            error "cannot evaluate [dict get $link value text]: $compiled"
+        }
+        dict set link compiled $compiled
+        lappend links $link
+    }
+
+    # Every voltage an element reads must be settled before it, because the
+    # chain is settled in one pass from the r1 end.
+    lassign [dict get $block ports] start end substrate
+    set settled [list $end $substrate 0]
+    set checked {}
+    foreach link $links {
+        lappend settled [dict get $link far]
+        set reads {}
+        foreach pair [dict get $link value voltages] {
+            lassign $pair from to
+            if {$from ni $settled || $to ni $settled} {
                 error "[dict get $link name] reads v($from,$to), which is not settled from the r1 end"
             }
+            lappend reads $from $to
         }
-        dict set scope v($from,$to) [expr {[dict get $potentials $from] - [dict get $potentials $to]}]
+        dict set link reads $reads
+        if {$reads eq {}} {
+            dict set link constant [resistance $link {}]
+        }
+        lappend checked $link
     }
-    expr {[evaluate [dict get $link value] $scope] * [dict get $link factor]}
+    set links $checked
+
+    set parasitics [dict create]
+    foreach parasitic [dict get $block parasitics] {
+        set settings {}
+        set multiplier 1.0
+        foreach {name expression} [dict get $parasitic values] {
+            set value [evaluate $expression $scope]
+            if {$name eq "m"} {
+                set multiplier $value
+            } else {
+                dict set settings $name $value
+            }
+        }
+        set inner [dict get $parasitic block]
+        set c [expr {$multiplier * [capacitance $inner [scope $inner [dict get $parameters values] $settings]]}]
+        dict set parasitics [expr {[dict get $parasitic node] eq $start ? "c0" : "c1"}] $c
+    }
+    foreach end {c0 c1} {
+        if {![dict exists $parasitics $end]} {
+            error "[dict get $block path]: no parasitic capacitor at the [string index $end 1] end"
+        }
+    }
+    set memo($key) [dict create links $links parasitics $parasitics]
 }
 
 # Node potentials with a current from r0 to r1, each element settled in
 # turn from the r1 end. A body voltage is found by fixed-point iteration,
 # since its voltage coefficient is weak.
-proc lubnis::passives::settle {links scope potentials current} {
+proc lubnis::passives::settle {links potentials current} {
     foreach link $links {
         set near [dict get $potentials [dict get $link near]]
         set far [dict get $link far]
-        dict set potentials $far $near
-        if {[dict get $link value voltages] eq {}} {
-            dict set potentials $far [expr {$near + $current * [resistance $link $scope $potentials]}]
+        if {[dict exists $link constant]} {
+            dict set potentials $far [expr {$near + $current * [dict get $link constant]}]
             continue
         }
+        set reads [dict get $link reads]
+        set compiled [dict get $link compiled]
+        set factor [dict get $link factor]
+        dict set potentials $far $near
         for {set iteration 0} {$iteration < 200} {incr iteration} {
             set previous [dict get $potentials $far]
-            set potential [expr {$near + $current * [resistance $link $scope $potentials]}]
+            set voltages {}
+            foreach {from to} $reads {
+                lappend voltages [expr {[dict get $potentials $from] - [dict get $potentials $to]}]
+            }
+            set value [apply $compiled {*}$voltages]
+            if {abs($value) == Inf} {
+                error "[dict get $link value text] is not finite"
+            }
+            set potential [expr {$near + $current * ($value * $factor)}]
             dict set potentials $far $potential
             if {abs($potential - $previous) <= 1e-14 * abs($potential - $near)} {
                 break
@@ -492,21 +608,9 @@ proc lubnis::passives::settle {links scope potentials current} {
 proc lubnis::passives::resistor {parameters w l {v_across 0} {v_sub 0}} {
     numbers v_across $v_across v_sub $v_sub
     set block [dict get $parameters resistor]
-    set scope [scope $block [dict get $parameters values] [geometry $w $l]]
+    set figures [geometry_figures $parameters $w $l]
+    set links [dict get $figures links]
     lassign [dict get $block ports] start end substrate
-    set temp [dict get $parameters temp]
-
-    set links {}
-    foreach link [dict get $block chain] {
-        set factor 1.0
-        if {[dict exists $link tnom]} {
-            set difference [expr {$temp - [evaluate [dict get $link tnom] $scope]}]
-            set factor [expr {1.0 + [evaluate [dict get $link tc1] $scope] * $difference
-                + [evaluate [dict get $link tc2] $scope] * $difference * $difference}]
-        }
-        dict set link factor $factor
-        lappend links $link
-    }
 
     # ZERO BIAS
     set origin [dict create $end 0.0 $substrate [expr {double($v_sub)}] 0 0.0]
@@ -516,7 +620,7 @@ proc lubnis::passives::resistor {parameters w l {v_across 0} {v_sub 0}} {
     }
     set r_zero 0.0
     foreach link $links {
-        set r_zero [expr {$r_zero + [resistance $link $scope $potentials]}]
+        set r_zero [expr {$r_zero + [resistance $link $potentials]}]
     }
 
     # BIAS
@@ -527,10 +631,10 @@ proc lubnis::passives::resistor {parameters w l {v_across 0} {v_sub 0}} {
         set current [expr {$v_across / $r_zero}]
         for {set iteration 0} {$iteration < 50} {incr iteration} {
             set step [expr {1e-6 * abs($current)}]
-            set low [dict get [settle $links $scope $origin [expr {$current - $step}]] $start]
-            set high [dict get [settle $links $scope $origin [expr {$current + $step}]] $start]
+            set low [dict get [settle $links $origin [expr {$current - $step}]] $start]
+            set high [dict get [settle $links $origin [expr {$current + $step}]] $start]
             set r [expr {($high - $low) / (2.0 * $step)}]
-            set error [expr {[dict get [settle $links $scope $origin $current] $start] - $v_across}]
+            set error [expr {[dict get [settle $links $origin $current] $start] - $v_across}]
             if {abs($error) <= 1e-12 * abs($v_across)} {
                 break
             }
@@ -542,29 +646,7 @@ proc lubnis::passives::resistor {parameters w l {v_across 0} {v_sub 0}} {
         set r_dc [expr {$v_across / $current}]
     }
 
-    # PARASITICS
-    set result [dict create r_dc $r_dc r $r current $current]
-    foreach parasitic [dict get $block parasitics] {
-        set settings {}
-        set multiplier 1.0
-        foreach {name expression} [dict get $parasitic values] {
-            set value [evaluate $expression $scope]
-            if {$name eq "m"} {
-                set multiplier $value
-            } else {
-                dict set settings $name $value
-            }
-        }
-        set inner [dict get $parasitic block]
-        set c [expr {$multiplier * [capacitance $inner [scope $inner [dict get $parameters values] $settings]]}]
-        dict set result [expr {[dict get $parasitic node] eq $start ? "c0" : "c1"}] $c
-    }
-    foreach key {c0 c1} {
-        if {![dict exists $result $key]} {
-            error "[dict get $block path]: no parasitic capacitor at the [string index $key 1] end"
-        }
-    }
-    return $result
+    dict merge [dict create r_dc $r_dc r $r current $current] [dict get $figures parasitics]
 }
 
 # Drawn length for a zero-bias resistance, by bisection over the search
@@ -594,4 +676,98 @@ proc lubnis::passives::resistor_length {parameters w r} {
 proc lubnis::passives::capacitor {parameters w l} {
     set block [dict get $parameters capacitor]
     capacitance $block [scope $block [dict get $parameters values] [geometry $w $l]]
+}
+
+# BODY TEMPERATURE LAW
+proc lubnis::passives::temperature_factor {tc1 tc2 tnom temp} {
+    numbers tc1 $tc1 tc2 $tc2 tnom $tnom temp $temp
+    set difference [expr {double($temp) - $tnom}]
+    expr {1.0 + $tc1 * $difference + $tc2 * $difference * $difference}
+}
+
+# The body is the one chain element whose value reads node voltages, so
+# ngspice runs it without its model card. Its factor comes from that card.
+proc lubnis::passives::law {parameters} {
+    set block [dict get $parameters resistor]
+    set path [dict get $block path]
+    set condition [dict get $parameters condition]
+    if {[dict exists $condition law] && [dict get $condition law] ni {flat kit}} {
+        error "law [dict get $condition law] is not flat or kit"
+    }
+    set bodies [lmap link [dict get $block chain] {
+        if {[dict get $link value voltages] eq {}} continue
+        dict get $link name
+    }]
+    if {[llength $bodies] != 1} {
+        error "$path: expected one body that reads node voltages, found [llength $bodies]"
+    }
+    set body [lindex $bodies 0]
+    set words {}
+    foreach element [dict get $block elements] {
+        if {[lindex [dict get $element words] 0] eq $body} {
+            set words [dict get $element words]
+        }
+    }
+    if {[llength $words] != 4} {
+        error "$path: body $body names no model"
+    }
+    set model [lindex $words 3]
+    if {![dict exists $block models $model] || [dict get $block models $model type] ne "r"} {
+        error "$path: no resistor model $model for body $body"
+    }
+    set scope [scope $block [dict get $parameters values] {}]
+    set coefficients {}
+    foreach key {tc1 tc2 tnom} {
+        if {![dict exists $block models $model values $key]} {
+            error "$path: model $model gives no $key"
+        }
+        lappend coefficients [evaluate [dict get $block models $model values $key] $scope]
+    }
+    temperature_factor {*}$coefficients [dict get $parameters temp]
+}
+
+# Drawn length whose body is factor times that of (w, l). The body goes
+# with the subckt's leff, which is solved for by the secant method so that
+# any form of leff in l is met.
+proc lubnis::passives::lengthened {parameters w l factor} {
+    numbers factor $factor
+    if {$factor <= 0} {
+        error "factor $factor must be positive"
+    }
+    set block [dict get $parameters resistor]
+    set values [dict get $parameters values]
+    set leff [effective_length $block $values $w $l]
+    set target [expr {$factor * $leff}]
+    set previous $l
+    set previous_error [expr {$leff - $target}]
+    set length [expr {$l + $target - $leff}]
+    for {set iteration 0} {$iteration < 50} {incr iteration} {
+        if {$length <= 0} {
+            error "no positive length gives $factor times the body of w $w l $l"
+        }
+        set error [expr {[effective_length $block $values $w $length] - $target}]
+        if {abs($error) <= 1e-13 * $target} {
+            return $length
+        }
+        if {$error == $previous_error} {
+            break
+        }
+        set next [expr {$length - $error * ($length - $previous) / ($error - $previous_error)}]
+        set previous $length
+        set previous_error $error
+        set length $next
+    }
+    error "no length found for $factor times the body of w $w l $l"
+}
+
+proc lubnis::passives::effective_length {block values w l} {
+    set scope [scope $block $values [geometry $w $l]]
+    if {![dict exists $scope leff]} {
+        error "[dict get $block path]: the subckt gives no leff"
+    }
+    set leff [dict get $scope leff]
+    if {$leff <= 0} {
+        error "leff $leff at w $w l $l is not positive"
+    }
+    return $leff
 }
