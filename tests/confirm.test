@@ -439,6 +439,47 @@ namespace eval lubnis::test::confirm {
             [dict get $figures pulse.decay_ns]
     } -result {1000 1000 1000}
 
+    # The sizer's window and stop: gate1 reaches 1 % at 92 ns, gate2 at 184 ns.
+    test confirm-4.4 {a stop ends an end's run at the first net past it, in either order of the nets} -body {
+        set stopped [ideal confirm_decay {pulse {nets {gate2 gate1} ends 0 stop 150}}]
+        set through [ideal confirm_decay {pulse {nets {gate1 gate2} ends 0 stop 150}}]
+        list [dict exists $stopped pulse.vtune0.gate1.decay_ns] \
+            [expr {[dict get $stopped pulse.decay_ns] == [dict get $stopped pulse.vtune0.gate2.decay_ns]}] \
+            [dict exists $through pulse.vtune0.gate1.decay_ns] [dict exists $through pulse.vtune0.gate2.decay_ns] \
+            [expr {[dict get $through pulse.decay_ns] > 150}]
+    } -result {0 1 1 1 1}
+
+    test confirm-4.5 {a stop just past a net's decay lets the run go on, one just short ends it} -body {
+        set decay [dict get [ideal confirm_decay {pulse {nets {gate2 gate1} ends 0}}] pulse.vtune0.gate2.decay_ns]
+        set past [ideal confirm_decay [list pulse [list nets {gate2 gate1} ends 0 stop [expr {$decay + 0.5}]]]]
+        set short [ideal confirm_decay [list pulse [list nets {gate2 gate1} ends 0 stop [expr {$decay - 0.5}]]]]
+        list [dict exists $past pulse.vtune0.gate1.decay_ns] [dict exists $short pulse.vtune0.gate1.decay_ns]
+    } -result {1 0}
+
+    test confirm-4.6 {a tail still above 1 % at the end of a 150 ns window reads 1000} -body {
+        set figures [ideal confirm_decay {pulse {nets {gate1 gate2} ends 0 window 150e-9}}]
+        list [expr {[dict get $figures pulse.vtune0.gate1.decay_ns] < 150}] [dict get $figures pulse.vtune0.gate2.decay_ns] \
+            [dict get $figures pulse.decay_ns]
+    } -result {1 1000 1000}
+
+    test confirm-4.7 {figures after a stop must be absent, and those before it present} -body {
+        set benches {pulse {nets {gate1 gate2 bias1} ends 0 stop 100}}
+        set figures {}
+        foreach {net decay} {gate1 50 gate2 120 bias1 30} {
+            dict set figures pulse.vtune0.$net.decay_ns $decay
+            dict set figures pulse.vtune0.$net.port_peak_mv 1
+            dict set figures pulse.vtune0.$net.kick_mv 1
+        }
+        set after [list [catch {lubnis::confirm::check_stop $figures $benches} message] $message]
+        foreach figure {decay_ns port_peak_mv kick_mv} {
+            dict unset figures pulse.vtune0.bias1.$figure
+            dict unset figures pulse.vtune0.gate1.$figure
+        }
+        lappend after [catch {lubnis::confirm::check_stop $figures $benches} message] $message
+        dict set figures pulse.vtune0.gate1.decay_ns 50
+        lappend after [catch {lubnis::confirm::check_stop $figures $benches} message] $message
+    } -result {1 {pulse into bias1 at vtune0 ran after a net that missed 100 ns} 1 {missing figures: pulse.vtune0.gate1.decay_ns} 1 {pulse into gate1 at vtune0 printed only some of its figures}}
+
     # FAILURES
     test confirm-5.1 {a deck that ngspice refuses fails and names its run folder} -body {
         list [catch {ideal confirm_broken {zin {}}} message] \

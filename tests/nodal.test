@@ -129,6 +129,51 @@ namespace eval lubnis::test::nodal {
         kicked {{c port 0 1e-12} {g port 0 1e-3} {c twin 0 1e-12} {g twin 0 1e-3} {g twin port 1e-15}} twin
     } -returnCodes error -match glob -result {the port response * is within the rounding of its modes *}
 
+    # DECAY SEARCH
+    # One real mode of 9.9887 ns is sampled every nanosecond from 0, so its
+    # 1 % crossing, tau ln 100, can be set just before or just after a sample.
+    proc crossing {offset} {
+        set tau [expr {(46e-9 + $offset) / log(100.0)}]
+        dict get [lubnis::nodal::decay [list [list [expr {-1.0 / $tau}] 0.0]] {{1.0 0.0}}] decay_ns
+    }
+
+    test nodal-2.10 {a last crossing just before and just after a sample point is timed to the resolution} -body {
+        list [near [crossing -1e-13] [expr {46.0 - 1e-4}] 1e-7] [near [crossing 1e-13] [expr {46.0 + 1e-4}] 1e-7] \
+            [near [crossing 0.0] 46.0 1e-7]
+    } -result {near near near}
+
+    # A fast mode of 2 ns and a slow one of 50 ns with a residue a twentieth
+    # as large: the last crossing is found by bisection on the same sum.
+    proc two_modes {values amplitudes} {
+        dict get [lubnis::nodal::decay $values $amplitudes] decay_ns
+    }
+
+    proc two_modes_by_hand {} {
+        set voltage {t {expr {exp(-$t / 2e-9) + 0.05 * exp(-$t / 50e-9)}}}
+        set threshold [expr {0.01 * 1.05}]
+        set low 0.0
+        set high 1e-6
+        for {set step 0} {$step < 80} {incr step} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[apply $voltage $middle] > $threshold} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        expr {1e9 * $low}
+    }
+
+    test nodal-2.11 {two modes with unequal residues give the same decay in either order} -body {
+        set forward [two_modes {{-5e8 0} {-2e7 0}} {{1.0 0} {0.05 0}}]
+        set backward [two_modes {{-2e7 0} {-5e8 0}} {{0.05 0} {1.0 0}}]
+        list [near $forward [two_modes_by_hand] 1e-7] [near $backward $forward 1e-9] [expr {$forward > 50}]
+    } -result {near near 1}
+
+    test nodal-2.12 {a ringing pair that has not decayed by the window's end prints the window's value} -body {
+        two_modes {{-2e6 3e8} {-2e6 -3e8} {-1e9 0}} {{0.5 0.1} {0.5 -0.1} {1.0 0}}
+    } -result 1000.0
+
     # PATHS
     proc paths {} {
         set elements {{c port 0 10e-12} {g port 0 1e-3} {c small 0 1e-15} {g small port 1e-4}}
@@ -193,10 +238,17 @@ namespace eval lubnis::test::nodal {
             [list [namespace current]::stub {1.2.3}]
     } -returnCodes error -result {transient decay for gate1 at vtune 0.0 is 1.2.3}
 
+    test nodal-3.8 {a stopped transient run leaves later nets open and the net that stopped it is the worst} -body {
+        set result [settled {{10 linear} {250 transient} {30 transient}} {{15 linear} {25 linear} {35 linear}} \
+            [list [namespace current]::stub {250 not_run}]]
+        list [dict get $result decay_ns] [dict get $result worst_net] [dict get $result end 0.0 decays bias1 decay_ns] \
+            [dict get $result stopped]
+    } -result {250 {gate1 0.0} {} 1}
+
     test nodal-3.7 {the transient path runs the pulse test of the design point's netlist} -body {
         set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
         set condition [dict merge [dict get [lubnis::spec::corners [file join $root signoff neg_inductor.limits.toml]] tt] {vdd 3.3}]
-        set found [lubnis::nodal::transient $design $condition [file join $output transient] 2 {{3.3 gate2}}]
+        set found [lubnis::nodal::transient $design $condition [file join $output transient] 2 {} {{3.3 gate2}}]
         set decay [dict get $found {3.3 gate2}]
         list [dict keys $found] [expr {$decay > 1 && $decay < 100}] \
             [file exists [file join $output transient run vtune3p3_0 run.log]]
@@ -352,6 +404,77 @@ namespace eval lubnis::test::nodal {
             [lubnis::nodal::verdict {{-1e9 0} {1e-4 3e6} {1e-4 -3e6}}]
     } -result {stable stable unstable unstable undecided}
 
+    # COMMITTED REPORT
+    # The studied point's figures as the model gave them before it was made
+    # fast (tests/cases/model_studied_CORNER.tsv, written by the command in
+    # their first line). Every figure must stay within 1e-6 of them, a pole
+    # within 1e-6 of its own magnitude.
+    proc report_figures {text} {
+        set found [dict create]
+        foreach line [split $text \n] {
+            if {$line eq {} || [string index $line 0] eq "#" || $line eq "figure\tvalue"} {
+                continue
+            }
+            set fields [split $line \t]
+            if {[llength $fields] != 2} {
+                error "cannot read report line: $line"
+            }
+            dict set found {*}$fields
+        }
+        return $found
+    }
+
+    proc report_differences {committed fresh} {
+        set differences {}
+        dict for {figure value} $committed {
+            if {![dict exists $fresh $figure]} {
+                lappend differences "$figure missing"
+                continue
+            }
+            set other [dict get $fresh $figure]
+            if {![string is double -strict $value]} {
+                if {$other ne $value} {
+                    lappend differences "$figure $other against $value"
+                }
+                continue
+            }
+            set scale [expr {abs($value)}]
+            if {[regexp {^(.*\.pole[0-9]+)\.(re|im)$} $figure -> pole]} {
+                set scale [expr {hypot([dict get $committed $pole.re], [dict get $committed $pole.im])}]
+            }
+            if {abs($other - $value) > 1e-6 * $scale} {
+                lappend differences "$figure $other against $value"
+            }
+        }
+        foreach figure [dict keys $fresh] {
+            if {![dict exists $committed $figure]} {
+                lappend differences "$figure not in the report"
+            }
+        }
+        return $differences
+    }
+
+    foreach corner {tt ff_cold ss_hot} {
+        test nodal-8.$corner "every figure of the studied point at $corner within 1e-6 of the committed report" -body {
+            set channel [open [file join $cases model_studied_$corner.tsv]]
+            set committed [report_figures [read $channel]]
+            close $channel
+            set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+            set condition [dict get [lubnis::spec::conditions $root] $corner]
+            set tables [lubnis::nodal::tables [file join $root build tables] $corner $condition]
+            set result [lubnis::nodal::evaluate $design $condition $tables]
+            report_differences $committed [report_figures [lubnis::nodal::figures_text $result $corner test]]
+        } -result {}
+    }
+
+    test nodal-8.1 {a figure 2e-6 off, a pole off by 2e-6 of its magnitude, and a missing figure are differences} -body {
+        set committed {q_min 4.0 vtune0.0.pole3.re -1e3 vtune0.0.pole3.im 1e9 vtune0.0.port.path linear}
+        set fresh {q_min 4.000008 vtune0.0.pole3.re -1e3 vtune0.0.pole3.im 1.000002e9 vtune0.0.port.path linear}
+        set close {q_min 4.000003 vtune0.0.pole3.re -1.9e3 vtune0.0.pole3.im 1e9 vtune0.0.port.path linear}
+        list [report_differences $committed $fresh] [report_differences $committed $close] \
+            [report_differences $committed {q_min 4.0 vtune0.0.pole3.re -1e3 vtune0.0.pole3.im 1e9}]
+    } -result {{{q_min 4.000008 against 4.0} {vtune0.0.pole3.im 1.000002e9 against 1e9}} {} {{vtune0.0.port.path missing}}}
+
     # BAD INPUTS
     proc command {args} {
         variable root
@@ -391,7 +514,17 @@ namespace eval lubnis::test::nodal {
 
     test nodal-7.6 {an unknown corner fails and lists the known ones} -body {
         command -- --corner nocorner
-    } -result {1 {lubnis: no corner nocorner (corners: tt, ff_cold, ss_hot, ss_cold)}}
+    } -result [list 1 "lubnis: no corner nocorner (corners: [join [dict keys [lubnis::spec::conditions $root]] {, }])"]
+
+    test nodal-7.7 {a table of another process or temperature than the condition's fails} -body {
+        set condition [dict get [lubnis::spec::conditions $root] ff_hot_3v6]
+        list [catch {lubnis::nodal::tables [file join $root build tables] ff_cold $condition} message] $message
+    } -match glob -result {1 {*nfet_g5v0d10v5_ff_cold.tsv is for ff at -40 C, not for ff at 85 C}}
+
+    test nodal-7.8 {a condition's tables of its own process and temperature load} -body {
+        set condition [dict get [lubnis::spec::conditions $root] ff_hot_3v6]
+        dict keys [lubnis::nodal::tables [file join $root build tables] ff_hot $condition]
+    } -result {nmos pmos varactor}
 
     cleanupTests
 }

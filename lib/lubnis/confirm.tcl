@@ -117,11 +117,16 @@ proc lubnis::confirm::expected {benches} {
         lappend names tune.lneg_ratio
     }
     if {[dict exists $benches pulse]} {
+        set optional [stopped $benches]
         foreach vtune [options $benches pulse ends $ends] {
             set end [label $vtune]
             lappend names pulse.$end.lneg_nh pulse.$end.rneg_ohm
             foreach net [options $benches pulse nets {}] {
-                lappend names pulse.$end.$net.decay_ns pulse.$end.$net.port_peak_mv pulse.$end.$net.kick_mv
+                foreach figure {decay_ns port_peak_mv kick_mv} {
+                    if {"pulse.$end.$net.$figure" ni $optional} {
+                        lappend names pulse.$end.$net.$figure
+                    }
+                }
             }
         }
         lappend names pulse.decay_ns
@@ -296,15 +301,18 @@ proc lubnis::confirm::pulse_control {benches} {
     variable unsettled
     set nets [options $benches pulse nets {}]
     set pulse_ends [options $benches pulse ends $ends]
-    set transient "tran [spice $step] [spice [expr {$delay + $window}]] 0 [spice $step]"
+    set length [options $benches pulse window $window]
+    set stop [options $benches pulse stop {}]
+    set transient "tran [spice $step] [spice [expr {$delay + $length}]] 0 [spice $step]"
     set shape "[spice $delay] [spice $edge] [spice $edge] [spice $flat]"
 
     set lines [list {} "* PULSE RESULTS" "setplot const" \
-        "let pulse_decay = vector([expr {[llength $pulse_ends] * [llength $nets]}])"]
+        "let pulse_decay = 0*vector([expr {[llength $pulse_ends] * [llength $nets]}])" "let stopped = 0"]
     set index 0
     foreach vtune $pulse_ends {
         set end [label $vtune]
-        lappend lines {} "* ANTENNA AT VTUNE $vtune" "alter vtune dc = $vtune" "alter rantenna = $open" \
+        lappend lines {} "* ANTENNA AT VTUNE $vtune" "setplot const" "let const.stopped = 0" \
+            "alter vtune dc = $vtune" "alter rantenna = $open" \
             "ac lin 1 [spice $frequency] [spice $frequency]" {*}[impedance] \
             [echo pulse.$end.lneg_nh lneg_nh] [echo pulse.$end.rneg_ohm rneg_ohm] \
             "let lpos = 0.5e-9*lneg_nh" "let rpos = 0.5*abs(rneg_ohm)" \
@@ -317,7 +325,11 @@ proc lubnis::confirm::pulse_control {benches} {
         lappend lines "set reference = \$curplot"
 
         foreach net $nets {
-            lappend lines {} "* PULSE INTO [string toupper $net] AT VTUNE $vtune" \
+            lappend lines {} "* PULSE INTO [string toupper $net] AT VTUNE $vtune"
+            if {$stop ne {}} {
+                lappend lines "if const.stopped eq 0"
+            }
+            lappend lines \
                 "alter @ipulse_$net\[pulse\] = \[ 0 [spice $current] $shape \]" \
                 $transient \
                 "alter @ipulse_$net\[pulse\] = \[ 0 0 $shape \]" \
@@ -337,7 +349,15 @@ proc lubnis::confirm::pulse_control {benches} {
             foreach figure {decay_ns port_peak_mv kick_mv} {
                 lappend lines [echo pulse.$end.$net.$figure $figure]
             }
-            lappend lines "let const.pulse_decay\[$index\] = decay_ns" "destroy \$curplot"
+            lappend lines "let const.pulse_decay\[$index\] = decay_ns"
+            if {$stop ne {}} {
+                # later nets at this end are skipped once one misses
+                lappend lines "if decay_ns gt $stop" "  let const.stopped = 1" "end"
+            }
+            lappend lines "destroy \$curplot"
+            if {$stop ne {}} {
+                lappend lines "end"
+            }
             incr index
         }
         lappend lines "destroy \$reference"
@@ -350,7 +370,7 @@ proc lubnis::confirm::pulse_control {benches} {
 # READING THE LOG
 # Every expected figure once, each a plain number, no error line and no
 # figure line that the deck should not print.
-proc lubnis::confirm::figures {log expected} {
+proc lubnis::confirm::figures {log expected {optional {}}} {
     variable prefixes
     set pattern "^(?:[join $prefixes |])\\.\\S* = "
     set number "^${lubnis::lookup::number}\$"
@@ -366,7 +386,7 @@ proc lubnis::confirm::figures {log expected} {
         if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![regexp $number $value]} {
             error "cannot read figure line: $line"
         }
-        if {$name ni $expected} {
+        if {$name ni $expected && $name ni $optional} {
             error "unexpected figure $name"
         }
         if {[dict exists $figures $name]} {
@@ -384,10 +404,58 @@ proc lubnis::confirm::figures {log expected} {
         error "missing figures: [join [lrange $missing 0 9] {, }][expr {[llength $missing] > 10 ? " and [expr {[llength $missing] - 10}] more" : ""}]"
     }
     set ordered [dict create]
-    foreach name $expected {
-        dict set ordered $name [dict get $figures $name]
+    foreach name [concat $expected $optional] {
+        if {[dict exists $figures $name]} {
+            dict set ordered $name [dict get $figures $name]
+        }
     }
     return $ordered
+}
+
+# With a stop, the nets after the first one that misses at an end are not
+# pulsed. Their figures may be absent, and only theirs.
+proc lubnis::confirm::stopped {benches} {
+    variable ends
+    set optional {}
+    if {![dict exists $benches pulse] || [options $benches pulse stop {}] eq {}} {
+        return $optional
+    }
+    foreach vtune [options $benches pulse ends $ends] {
+        set end [label $vtune]
+        foreach net [lrange [options $benches pulse nets {}] 1 end] {
+            lappend optional pulse.$end.$net.decay_ns pulse.$end.$net.port_peak_mv pulse.$end.$net.kick_mv
+        }
+    }
+    return $optional
+}
+
+proc lubnis::confirm::check_stop {figures benches} {
+    variable ends
+    if {[stopped $benches] eq {}} {
+        return
+    }
+    set stop [options $benches pulse stop {}]
+    foreach vtune [options $benches pulse ends $ends] {
+        set end [label $vtune]
+        set missed 0
+        foreach net [options $benches pulse nets {}] {
+            set present [dict exists $figures pulse.$end.$net.decay_ns]
+            foreach figure {port_peak_mv kick_mv} {
+                if {[dict exists $figures pulse.$end.$net.$figure] != $present} {
+                    error "pulse into $net at $end printed only some of its figures"
+                }
+            }
+            if {$missed && $present} {
+                error "pulse into $net at $end ran after a net that missed $stop ns"
+            }
+            if {!$missed && !$present} {
+                error "missing figures: pulse.$end.$net.decay_ns"
+            }
+            if {$present && [dict get $figures pulse.$end.$net.decay_ns] > $stop} {
+                set missed 1
+            }
+        }
+    }
 }
 
 # RUNS
@@ -406,17 +474,19 @@ proc lubnis::confirm::run {block conditions benches out jobs} {
 }
 
 # The same for runs that each carry their own condition and benches, as
-# name -> {condition benches}.
+# name -> {condition benches ?block?}. A run's own block stands in for the
+# common one, as the block of a condition with the kit's resistor law does.
 proc lubnis::confirm::runs {block runs out jobs} {
     set kit [kit]
     set folders {}
     dict for {name entry} $runs {
-        lassign $entry condition benches
+        lassign $entry condition benches own
+        set text [expr {$own ne {} ? $own : $block}]
         set folder [file join $out run $name]
         file delete -force $folder
         file mkdir $folder
         set channel [open [file join $folder deck.spice] w]
-        puts -nonewline $channel [deck "neg_inductor confirmation at $name" $condition $block $benches $kit]
+        puts -nonewline $channel [deck "neg_inductor confirmation at $name" $condition $text $benches $kit]
         close $channel
         lubnis::ngspice::init $folder
         lappend folders $name $folder
@@ -438,7 +508,10 @@ proc lubnis::confirm::runs {block runs out jobs} {
                 }
                 error "ngspice failed: $reason"
             }
-            dict set figures $name [figures [dict get $result log] [expected [lindex [dict get $runs $name] 1]]]
+            set benches [lindex [dict get $runs $name] 1]
+            set found [figures [dict get $result log] [expected $benches] [stopped $benches]]
+            check_stop $found $benches
+            dict set figures $name $found
         } on error message {
             lappend failures "$name: $message (run folder $folder)"
         }
@@ -480,7 +553,7 @@ proc lubnis::confirm::main {arguments} {
     variable summary
     variable available
     variable root
-    set usage "usage: lubnis confirm \[--design FILE\] \[--corners A,B\] \[--spec FILE\] \[--out DIR\] \[--jobs N\] \[--benches op,zin,pulse\]"
+    set usage "usage: lubnis confirm \[--design FILE\] \[--corners A,B|all\] \[--spec FILE\] \[--out DIR\] \[--jobs N\] \[--benches op,zin,pulse\]"
     set options [dict create --design {} --corners {} --spec {} --out build/confirm --jobs {} \
         --benches [join $available ,]]
     if {[llength $arguments] % 2 != 0} {
@@ -504,31 +577,43 @@ proc lubnis::confirm::main {arguments} {
         set path [lubnis::design::path $root]
     }
     set spec [dict get $options --spec]
-    if {$spec eq {}} {
-        set spec [file join $root signoff neg_inductor.limits.toml]
-    }
 
     set design [lubnis::design::load $path]
-    if {[catch {lubnis::netlist::block $design} block]} {
-        error "$path: $block"
-    }
     set plan [plan $design [split [dict get $options --benches] ,]]
-    set known [lubnis::spec::corners $spec]
     set names [split [dict get $options --corners] ,]
-    if {$names eq {}} {
+    if {$spec eq {}} {
+        set spec "signoff/neg_inductor.limits.toml and targets/conditions.toml"
+        set known [lubnis::spec::conditions $root]
+        if {$names eq {}} {
+            set names [dict keys [lubnis::spec::corners [file join $root signoff neg_inductor.limits.toml]]]
+        }
+    } else {
+        set known [lubnis::spec::corners $spec]
+        if {$names eq {}} {
+            set names [dict keys $known]
+        }
+    }
+    if {$names eq "all"} {
         set names [dict keys $known]
     }
-    set conditions [dict create]
+
+    # Each condition has its own block, because the kit's resistor law
+    # lengthens the bodies.
+    set runs [dict create]
     foreach name $names {
         if {![dict exists $known $name]} {
             error "lubnis confirm: no corner $name in $spec (corners: [join [dict keys $known] {, }])"
         }
-        dict set conditions $name [dict get $known $name]
+        set condition [dict get $known $name]
+        if {[catch {lubnis::netlist::block $design $condition} block]} {
+            error "$path: $block"
+        }
+        dict set runs $name [list $condition $plan $block]
     }
 
     set out [file normalize [dict get $options --out]]
     set started [clock milliseconds]
-    set figures [run $block $conditions $plan $out $jobs]
+    set figures [runs {} $runs $out $jobs]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     # FIGURES FILE

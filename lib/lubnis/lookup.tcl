@@ -168,7 +168,15 @@ proc lubnis::lookup::value {table figure point} {
     if {$figure ni [dict get $table figures]} {
         error "[dict get $table path] has no figure $figure"
     }
-    set brackets {}
+    interpolate [dict get $table data $figure] [weights $table $point]
+}
+
+# Flat index and weight of every grid corner around a point that carries
+# a weight, found once for all the figures read there. The corners and the
+# products come in the same order for every figure, so each sum is rounded
+# alike.
+proc lubnis::lookup::weights {table point} {
+    set corners {0 1.0}
     foreach axis [dict get $table axes] stride [dict get $table strides] {
         if {![dict exists $point $axis]} {
             error "no $axis given for [dict get $table path]"
@@ -177,29 +185,30 @@ proc lubnis::lookup::value {table figure point} {
         if {![string is double -strict $x]} {
             error "$axis is $x, not a number"
         }
-        lappend brackets {*}[bracket [dict get $table grid $axis] $x $axis] $stride
-    }
-    set stored_values [dict get $table data $figure]
-    set corners [expr {1 << ([llength $brackets] / 3)}]
-    set sum 0.0
-    for {set corner 0} {$corner < $corners} {incr corner} {
-        set weight 1.0
-        set flat 0
-        set bit 0
-        foreach {index fraction stride} $brackets {
-            if {($corner >> $bit) & 1} {
-                set weight [expr {$weight * $fraction}]
-                incr flat [expr {($index + 1) * $stride}]
-            } else {
-                set weight [expr {$weight * (1.0 - $fraction)}]
-                incr flat [expr {$index * $stride}]
+        lassign [bracket [dict get $table grid $axis] $x $axis] index fraction
+        set low [expr {1.0 - $fraction}]
+        set base [expr {$index * $stride}]
+        set next [expr {$base + $stride}]
+        set expanded {}
+        if {$low != 0.0} {
+            foreach {flat weight} $corners {
+                lappend expanded [expr {$flat + $base}] [expr {$weight * $low}]
             }
-            incr bit
         }
-        if {$weight == 0.0} {
-            continue
+        if {$fraction != 0.0} {
+            foreach {flat weight} $corners {
+                lappend expanded [expr {$flat + $next}] [expr {$weight * $fraction}]
+            }
         }
-        set sum [expr {$sum + $weight * [lindex $stored_values $flat]}]
+        set corners $expanded
+    }
+    return $corners
+}
+
+proc lubnis::lookup::interpolate {stored corners} {
+    set sum 0.0
+    foreach {flat weight} $corners {
+        set sum [expr {$sum + $weight * [lindex $stored $flat]}]
     }
     return $sum
 }
@@ -231,10 +240,17 @@ proc lubnis::lookup::bracket {values x axis} {
     list $low $fraction
 }
 
-proc lubnis::lookup::values {table point} {
+proc lubnis::lookup::values {table point {figures {}}} {
+    set corners [weights $table $point]
+    if {$figures eq {}} {
+        set figures [dict get $table figures]
+    }
     set result [dict create]
-    foreach figure [dict get $table figures] {
-        dict set result $figure [value $table $figure $point]
+    foreach figure $figures {
+        if {![dict exists $table data $figure]} {
+            error "[dict get $table path] has no figure $figure"
+        }
+        dict set result $figure [interpolate [dict get $table data $figure] $corners]
     }
     return $result
 }

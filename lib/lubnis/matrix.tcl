@@ -625,10 +625,12 @@ proc lubnis::matrix::iterate {balanced lambda} {
 }
 
 # EIGENVECTORS
-proc lubnis::matrix::eigenvector {A lambda} {
-    set A [square $A matrix]
+proc lubnis::matrix::eigenvector {A lambda {balancing {}}} {
     lassign [parts [list $lambda] eigenvalue] re im
-    lassign [balance $A] balanced scales
+    if {$balancing eq {}} {
+        set balancing [balance [square $A matrix]]
+    }
+    lassign $balancing balanced scales
     set scale [largest $balanced]
     set y [lindex [iterate $balanced [list $re $im]] 0]
 
@@ -673,6 +675,11 @@ proc lubnis::matrix::eigenvector {A lambda} {
 # conjugate values, conjugate vectors
 proc lubnis::matrix::modes {A} {
     set values [eigenvalues $A]
+    dict create values $values vectors [eigenvectors $A $values]
+}
+
+proc lubnis::matrix::eigenvectors {A values} {
+    set balancing [balance [square $A matrix]]
     set vectors {}
     foreach value $values {
         lassign $value re im
@@ -687,10 +694,10 @@ proc lubnis::matrix::modes {A} {
                 list [lindex $entry 0] [expr {0.0 - [lindex $entry 1]}]
             }]
         } else {
-            lappend vectors [eigenvector $A $value]
+            lappend vectors [eigenvector $A $value $balancing]
         }
     }
-    dict create values $values vectors $vectors
+    return $vectors
 }
 
 # DESCRIPTOR REDUCTION
@@ -818,4 +825,110 @@ proc lubnis::matrix::write_check {path G C values} {
     } finally {
         close $channel
     }
+}
+
+# One entry of the solution of (G + j omega C) x = e_k, by the elimination
+# of factor and substitute with the right-hand side carried along, for the
+# many solves of an impedance sweep. The same pivots and the same products
+# are taken, so the entry is the one csolve gives.
+proc lubnis::matrix::entry {G C omega k} {
+    variable epsilon
+    set n [llength $G]
+    set real {}
+    set imaginary {}
+    set largest 0.0
+    set i 0
+    foreach g_row $G c_row $C {
+        set im [lmap c $c_row {expr {$omega * $c}}]
+        foreach a $g_row b $im {
+            set largest [expr {max($largest, hypot($a, $b))}]
+        }
+        lappend real $g_row
+        lappend imaginary $im
+        lappend order $i
+        incr i
+    }
+    set limit [expr {$n * $epsilon * $largest}]
+    set br [lrepeat $n 0.0]
+    set bi [lrepeat $n 0.0]
+    lset br $k 1.0
+
+    # ELIMINATION
+    set steps {}
+    for {set step 0} {$step < $n} {incr step} {
+        set best 0
+        set size -1.0
+        set i 0
+        foreach re $real im $imaginary {
+            set magnitude [expr {hypot([lindex $re 0], [lindex $im 0])}]
+            if {$magnitude > $size} {
+                set size $magnitude
+                set best $i
+            }
+            incr i
+        }
+        if {$size < $limit || $size == 0.0} {
+            singular [format "pivot %.3g in column %d is below %.3g" $size $step $limit]
+        }
+        set pr [lindex $real $best 0]
+        set pi [lindex $imaginary $best 0]
+        if {abs($pr) >= abs($pi)} {
+            set ratio [expr {$pi / $pr}]
+            set denominator [expr {$pr + $pi * $ratio}]
+            set ir [expr {1.0 / $denominator}]
+            set ii [expr {-$ratio / $denominator}]
+        } else {
+            set ratio [expr {$pr / $pi}]
+            set denominator [expr {$pr * $ratio + $pi}]
+            set ir [expr {$ratio / $denominator}]
+            set ii [expr {-1.0 / $denominator}]
+        }
+        set tre [lrange [lindex $real $best] 1 end]
+        set tim [lrange [lindex $imaginary $best] 1 end]
+        set pivot [lindex $order $best]
+        set real [lreplace $real $best $best]
+        set imaginary [lreplace $imaginary $best $best]
+        set order [lreplace $order $best $best]
+        set rhs_r [lindex $br $pivot]
+        set rhs_i [lindex $bi $pivot]
+
+        set next_real {}
+        set next_imaginary {}
+        foreach re $real im $imaginary row $order {
+            set ar [lindex $re 0]
+            set ai [lindex $im 0]
+            set re [lrange $re 1 end]
+            set im [lrange $im 1 end]
+            set fr [expr {$ar * $ir - $ai * $ii}]
+            set fi [expr {$ar * $ii + $ai * $ir}]
+            if {$fr != 0.0 || $fi != 0.0} {
+                set update [lmap a $re p $tre q $tim {expr {$a - $fr * $p + $fi * $q}}]
+                set im [lmap b $im p $tre q $tim {expr {$b - $fr * $q - $fi * $p}}]
+                set re $update
+                lset br $row [expr {[lindex $br $row] - $fr * $rhs_r + $fi * $rhs_i}]
+                lset bi $row [expr {[lindex $bi $row] - $fr * $rhs_i - $fi * $rhs_r}]
+            }
+            lappend next_real $re
+            lappend next_imaginary $im
+        }
+        set real $next_real
+        set imaginary $next_imaginary
+        lappend steps [list $pivot $ir $ii $tre $tim]
+    }
+
+    # BACK
+    set xre {}
+    set xim {}
+    for {set step [expr {$n - 1}]} {$step >= 0} {incr step -1} {
+        lassign [lindex $steps $step] pivot ir ii tre tim
+        set sr [lindex $br $pivot]
+        set si [lindex $bi $pivot]
+        foreach p $tre q $tim u $xre v $xim {
+            set sr [expr {$sr - $p * $u + $q * $v}]
+            set si [expr {$si - $p * $v - $q * $u}]
+        }
+        set xre [linsert $xre 0 [expr {$sr * $ir - $si * $ii}]]
+        set xim [linsert $xim 0 [expr {$sr * $ii + $si * $ir}]]
+    }
+    list [lindex $xre $k] [lindex $xim $k]
 }

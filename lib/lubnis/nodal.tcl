@@ -10,11 +10,16 @@ namespace eval lubnis::nodal {
     variable kick_limit 0.05
     variable window 1e-6
     variable fraction 0.01
+    variable resolution 1e-15      ;# last crossing, s
     variable band {20e6 200e6}
     variable q_band {50e6 200e6}
     variable reference_frequency 100e6
     variable per_decade 40
     variable tune_steps 12
+
+    # core time of evaluate, the decays apart, for the benchmark
+    variable seconds
+    array set seconds {figures 0.0 decays 0.0}
 }
 
 # DEVICES
@@ -106,16 +111,28 @@ proc lubnis::nodal::devices {text} {
 }
 
 # TABLES
-proc lubnis::nodal::tables {folder corner} {
+# The three tables of one table corner. With a condition, each table's
+# process and temperature must be the condition's.
+proc lubnis::nodal::tables {folder corner {condition {}}} {
     set loaded [dict create]
     foreach {kind device} {nmos nfet_g5v0d10v5 pmos pfet_g5v0d10v5 varactor varactor} {
-        dict set loaded $kind [lubnis::lookup::load [file join $folder ${device}_$corner.tsv]]
+        dict set loaded $kind [lubnis::tables::load [file join $folder ${device}_$corner.tsv]]
     }
     foreach kind {pmos varactor} {
         foreach key {kit corner} {
             if {[lubnis::lookup::header [dict get $loaded $kind] $key]
                     ne [lubnis::lookup::header [dict get $loaded nmos] $key]} {
                 error "the $kind table of $corner is for another $key"
+            }
+        }
+    }
+    if {$condition ne {}} {
+        dict for {kind table} $loaded {
+            set process [lubnis::lookup::header $table process]
+            set temp [lubnis::lookup::header $table temp_c]
+            if {$process ne [dict get $condition process]
+                    || ![string is double -strict $temp] || $temp != [dict get $condition temp]} {
+                error "[dict get $table path] is for $process at $temp C, not for [dict get $condition process] at [dict get $condition temp] C"
             }
         }
     }
@@ -311,7 +328,7 @@ proc lubnis::nodal::elements {devices tables passives voltages} {
         switch -- [dict get $device kind] {
             nmos - pmos {
                 set point [bias $device $voltages]
-                if {[catch {lubnis::lookup::values [dict get $tables [dict get $device kind]] $point} figures]} {
+                if {[catch {lubnis::lookup::values [dict get $tables [dict get $device kind]] $point {gm gds gmb cgg cgs cgd cdb csb}} figures]} {
                     error "$name: $figures"
                 }
                 set width [dict get $device w]
@@ -462,14 +479,7 @@ proc lubnis::nodal::matrices {elements} {
 # IMPEDANCE
 proc lubnis::nodal::impedance {system node frequency} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
-    set rows {}
-    foreach g_row [dict get $system g] c_row [dict get $system c] {
-        lappend rows [lmap gv $g_row cv $c_row {list $gv [expr {$omega * $cv}]}]
-    }
-    set port [dict get $system index $node]
-    set drive [lrepeat [llength $rows] {0.0 0.0}]
-    lset drive $port {1.0 0.0}
-    lindex [lubnis::matrix::csolve $rows [list $drive]] 0 $port
+    lubnis::matrix::entry [dict get $system g] [dict get $system c] $omega [dict get $system index $node]
 }
 
 proc lubnis::nodal::frequencies {} {
@@ -525,9 +535,18 @@ proc lubnis::nodal::band_figures {sweeps} {
 # DECAY
 # Response at the port to a charge into one net, as modes of the loaded
 # block, and the last time it exceeds a fraction of its own peak.
-proc lubnis::nodal::modes {system} {
+proc lubnis::nodal::poles {system} {
     set state [lubnis::matrix::state [dict get $system g] [dict get $system c]]
-    set modes [lubnis::matrix::modes [dict get $state A]]
+    dict create state $state values [lubnis::matrix::eigenvalues [dict get $state A]]
+}
+
+proc lubnis::nodal::modes {system {poles {}}} {
+    if {$poles eq {}} {
+        set poles [poles $system]
+    }
+    set state [dict get $poles state]
+    set modes [dict create values [dict get $poles values] \
+        vectors [lubnis::matrix::eigenvectors [dict get $state A] [dict get $poles values]]]
     set full {}
     foreach vector [dict get $modes vectors] {
         set real [lubnis::matrix::expand $state [lmap entry $vector {lindex $entry 0}]]
@@ -621,35 +640,80 @@ proc lubnis::nodal::port_voltage {values amplitudes time} {
 
 # decay_ns of a sum of modes, 1000 where it still exceeds its fraction of the
 # peak at the end of the window. The step follows the fastest mode that is
-# still large, so every oscillation is sampled.
+# still large, so every oscillation is sampled. Once every mode decays, the
+# envelope (the sum of the modes' magnitudes) bounds the response, and
+# stepping stops where it falls below the fraction of the peak, because no
+# later sample can then exceed it or the peak. The last crossing is bisected
+# between the last sample above and the next one, to the resolution.
 proc lubnis::nodal::decay {values amplitudes} {
     variable window
     variable fraction
+    variable resolution
     set total 0.0
-    foreach amplitude $amplitudes {
+    set modes {}
+    set speeds {}
+    set decaying 1
+    foreach value $values amplitude $amplitudes {
+        lassign $value sigma omega
         lassign $amplitude ar ai
-        set total [expr {$total + hypot($ar, $ai)}]
+        set magnitude [expr {hypot($ar, $ai)}]
+        set total [expr {$total + $magnitude}]
+        lappend modes $sigma $omega $ar $ai
+        if {$magnitude > 0} {
+            lappend speeds [list [expr {hypot($sigma, $omega)}] $magnitude $sigma]
+        }
+        if {$sigma > 0 && $magnitude > 0} {
+            set decaying 0
+        }
     }
     if {$total == 0.0} {
         error "the kick does not reach the port"
     }
+    set speeds [lsort -real -decreasing -index 0 $speeds]
+    set large [expr {1e-6 * $total}]
+    set rounding [expr {64.0 * [llength $values] * 2.2e-16 * $total}]
+
     set time 0.0
     set samples {}
     set peak 0.0
+    set count 0
     while 1 {
-        set voltage [port_voltage $values $amplitudes $time]
+        set voltage 0.0
+        foreach {sigma omega ar ai} $modes {
+            set voltage [expr {$voltage + exp($sigma * $time) * ($ar * cos($omega * $time) - $ai * sin($omega * $time))}]
+        }
         lappend samples $time $voltage
         set peak [expr {max($peak, abs($voltage))}]
         if {$time >= $window} {
             break
         }
-        set fastest 0.0
-        foreach value $values amplitude $amplitudes {
-            lassign $value sigma omega
-            lassign $amplitude ar ai
-            if {hypot($ar, $ai) * exp($sigma * $time) > 1e-6 * $total} {
-                set fastest [expr {max($fastest, hypot($sigma, $omega))}]
+        if {$decaying && [incr count] % 8 == 0} {
+            set envelope $rounding
+            foreach {sigma omega ar ai} $modes {
+                set envelope [expr {$envelope + hypot($ar, $ai) * exp($sigma * $time)}]
             }
+            if {$envelope <= $fraction * $peak} {
+                break
+            }
+        }
+
+        # fastest large mode; a decaying one that fell below stays below
+        set fastest 0.0
+        set index 0
+        set kept {}
+        foreach entry $speeds {
+            lassign $entry speed magnitude sigma
+            if {$magnitude * exp($sigma * $time) > $large} {
+                set fastest $speed
+                break
+            }
+            if {$sigma > 0} {
+                lappend kept $entry
+            }
+            incr index
+        }
+        if {$index > 0} {
+            set speeds [concat $kept [lrange $speeds $index end]]
         }
         set step [expr {$fastest > 0 ? min(1e-9, 0.2 / $fastest) : 1e-9}]
         set time [expr {min($window, $time + max(1e-13, $step))}]
@@ -664,15 +728,15 @@ proc lubnis::nodal::decay {values amplitudes} {
         return [dict create decay_ns 1000.0 peak $peak]
     }
     set last 0
-    for {set index 0} {$index < [llength $samples]} {incr index 2} {
+    for {set index [expr {[llength $samples] - 2}]} {$index >= 0} {incr index -2} {
         if {abs([lindex $samples $index+1]) > $threshold} {
             set last $index
+            break
         }
     }
-    # crossing between the last sample above and the next one
     set low [lindex $samples $last]
     set high [lindex $samples $last+2]
-    for {set step 0} {$step < 60} {incr step} {
+    while {$high - $low > $resolution} {
         set middle [expr {($low + $high) / 2.0}]
         if {abs([port_voltage $values $amplitudes $middle]) > $threshold} {
             set low $middle
@@ -715,6 +779,7 @@ proc lubnis::nodal::settle {result transient} {
     }
     set worst {}
     set complete 1
+    set stopped 0
     foreach vtune [dict get $result ends] {
         dict for {net entry} [dict get $result end $vtune decays] {
             if {[dict get $entry path] eq "linear"} {
@@ -726,7 +791,10 @@ proc lubnis::nodal::settle {result transient} {
                 error "no transient decay for $net at vtune $vtune"
             } else {
                 set value [dict get $simulated [list $vtune $net]]
-                if {![string is double -strict $value]} {
+                if {$value eq "not_run"} {
+                    set value {}
+                    set stopped 1
+                } elseif {![string is double -strict $value]} {
                     error "transient decay for $net at vtune $vtune is $value"
                 }
             }
@@ -736,41 +804,45 @@ proc lubnis::nodal::settle {result transient} {
             }
         }
     }
+    # A stopped run leaves nets out, and the net that stopped it is the worst.
     dict set result decay_ns [expr {$complete ? [lindex $worst 0] : {}}]
     dict set result worst_net [expr {$complete ? [lrange $worst 1 2] : {}}]
+    dict set result stopped $stopped
     return $result
 }
 
 # TRANSIENT PATH
 # The pulse test of the transistor netlist for the nets whose kick is too
-# large for the linear model, spread over the jobs, each group with its own
-# pulse-free reference.
-proc lubnis::nodal::transient {design condition folder jobs pending} {
+# large for the linear model. Each vtune end is one run with one pulse-free
+# reference that every net shares. pulse may give the window (s) and a stop
+# (ns): a run then ends at the first net whose decay exceeds it, and the
+# nets after it read not_run.
+proc lubnis::nodal::transient {design condition folder jobs pulse pending} {
+    foreach key [dict keys $pulse] {
+        if {$key ni {window stop}} {
+            error "pulse option $key (known: window, stop)"
+        }
+    }
     set by_end [dict create]
     foreach item $pending {
         lassign $item vtune net
         dict lappend by_end $vtune $net
     }
+    set block [lubnis::netlist::block $design $condition]
     set runs [dict create]
     dict for {vtune nets} $by_end {
-        set count [expr {min($jobs, [llength $nets])}]
-        for {set group 0} {$group < $count} {incr group} {
-            set members {}
-            for {set index $group} {$index < [llength $nets]} {incr index $count} {
-                lappend members [lindex $nets $index]
-            }
-            dict set runs [lubnis::confirm::label $vtune]_$group \
-                [list $condition [dict create pulse [dict create nets $members ends [list $vtune]]]]
-        }
+        dict set runs [lubnis::confirm::label $vtune] \
+            [list $condition [dict create pulse [dict merge [dict create nets $nets ends [list $vtune]] $pulse]] $block]
     }
-    set figures [lubnis::confirm::runs [lubnis::netlist::block $design] $runs $folder $jobs]
+    set figures [lubnis::confirm::runs {} $runs $folder $jobs]
     set found [dict create]
     dict for {name entry} $runs {
         set pulse [dict get [lindex $entry 1] pulse]
         set vtune [lindex [dict get $pulse ends] 0]
         set end [lubnis::confirm::label $vtune]
         foreach net [dict get $pulse nets] {
-            dict set found [list $vtune $net] [dict get $figures $name pulse.$end.$net.decay_ns]
+            set key pulse.$end.$net.decay_ns
+            dict set found [list $vtune $net] [expr {[dict exists $figures $name $key] ? [dict get $figures $name $key] : "not_run"}]
         }
     }
     return $found
@@ -783,7 +855,10 @@ proc lubnis::nodal::transient {design condition folder jobs pending} {
 proc lubnis::nodal::evaluate {design condition tables {transient {}}} {
     variable tune_steps
     variable reference_frequency
-    set devices [devices [lubnis::netlist::block $design]]
+    variable seconds
+    set evaluation [clock microseconds]
+    set decay_time 0
+    set devices [devices [lubnis::netlist::block $design $condition]]
     set nets [lubnis::netlist::nets $design]
     set passives [lubnis::passives::parameters $condition]
     set vdd [dict get $condition vdd]
@@ -823,14 +898,20 @@ proc lubnis::nodal::evaluate {design condition tables {transient {}}} {
 
         # pulse load of the bench
         set loaded [matrices [antenna $elements [expr {abs($inductance) / 2.0}] [expr {max(1e-3, abs($real) / 2.0)}]]]
-        set modes [modes $loaded]
+        set poles [poles $loaded]
+        set started [clock microseconds]
+        set modes [modes $loaded $poles]
         set decays [decays $loaded $modes $nets]
+        set decay_time [expr {$decay_time + [clock microseconds] - $started}]
         dict set result end $vtune [dict create lneg_nh [expr {-1e9 * $inductance}] rneg $real \
             flat_dev_pct [dict get $figures flat_dev_pct] q_min [dict get $figures q_min] \
             voltages $voltages operating $operating poles [dict get $modes values] decays $decays \
             system $loaded sweep $rows elements $elements]
     }
 
+    set total [expr {[clock microseconds] - $evaluation}]
+    set seconds(figures) [expr {$seconds(figures) + 1e-6 * ($total - $decay_time)}]
+    set seconds(decays) [expr {$seconds(decays) + 1e-6 * $decay_time}]
     set result [settle $result $transient]
     set overall [band_figures $sweeps]
     dict set result flat_dev_pct [dict get $overall flat_dev_pct]
@@ -872,9 +953,11 @@ proc lubnis::nodal::report {result name} {
     set ends [dict get $result ends]
     lassign $ends low high
     set lines {}
-    lappend lines [format "neg_inductor at %s: %s, %s C, %s V, res %s, cap %s" $name \
+    set law [expr {[dict exists $condition law] && [dict get $condition law] eq "kit"
+        ? ", resistor bodies by the kit's temperature law" : ""}]
+    lappend lines [format "neg_inductor at %s: %s, %s C, %s V, res %s, cap %s%s" $name \
         [dict get $condition process] [dict get $condition temp] [dict get $condition vdd] \
-        [dict get $condition res] [dict get $condition cap]] {}
+        [dict get $condition res] [dict get $condition cap] $law] {}
 
     lappend lines FIGURES [format "%-16s %12s %12s %12s" figure "vtune $low" "vtune $high" block]
     foreach {figure label scale} {lneg_nh lneg_nh 1 rneg rneg_ohm 1 flat_dev_pct flat_dev_pct 1 q_min q_min 1} {
@@ -942,28 +1025,34 @@ proc lubnis::nodal::figures_text {result name generator} {
     set lines [list "# nodal model figures at $name, written by $generator" "figure\tvalue"]
     foreach figure {lneg_low_nh lneg_high_nh flat_dev_pct q_min ratio idd_ma decay_ns} {
         set value [dict get $result $figure]
-        lappend lines "$figure\t[expr {$value eq {} ? "not_run" : [format %.6g $value]}]"
+        lappend lines "$figure\t[expr {$value eq {} ? "not_run" : [format %.12g $value]}]"
     }
     foreach vtune [dict get $result ends] {
         set end [dict get $result end $vtune]
         foreach figure {lneg_nh rneg flat_dev_pct q_min} {
-            lappend lines "vtune$vtune.$figure\t[format %.6g [dict get $end $figure]]"
+            lappend lines "vtune$vtune.$figure\t[format %.12g [dict get $end $figure]]"
         }
-        lappend lines "vtune$vtune.idd_ma\t[format %.6g [expr {1e3 * [dict get $end operating supply]}]]"
+        lappend lines "vtune$vtune.idd_ma\t[format %.12g [expr {1e3 * [dict get $end operating supply]}]]"
         dict for {net entry} [dict get $end decays] {
             foreach key {kick peak linear decay_ns} {
                 set value [dict get $entry $key]
-                lappend lines "vtune$vtune.$net.$key\t[expr {$value eq {} ? "not_run" : [format %.6g $value]}]"
+                lappend lines "vtune$vtune.$net.$key\t[expr {$value eq {} ? "not_run" : [format %.12g $value]}]"
             }
             lappend lines "vtune$vtune.$net.path\t[dict get $entry path]"
         }
+        set index 0
+        foreach pole [dict get $end poles] {
+            lappend lines "vtune$vtune.pole$index.re\t[format %.12g [lindex $pole 0]]" \
+                "vtune$vtune.pole$index.im\t[format %.12g [lindex $pole 1]]"
+            incr index
+        }
         dict for {node value} [dict get $end voltages] {
             if {$node ni {0 vss vdd vtune}} {
-                lappend lines "vtune$vtune.v.$node\t[format %.6f $value]"
+                lappend lines "vtune$vtune.v.$node\t[format %.12g $value]"
             }
         }
         foreach device [dict get $end operating devices] {
-            lappend lines "vtune$vtune.i.[dict get $device name]\t[format %.6g [dict get $device current]]"
+            lappend lines "vtune$vtune.i.[dict get $device name]\t[format %.12g [dict get $device current]]"
         }
     }
     return "[join $lines \n]\n"
@@ -971,9 +1060,10 @@ proc lubnis::nodal::figures_text {result name generator} {
 
 # COMMAND
 proc lubnis::nodal::main {root arguments} {
-    set options [dict create --design [lubnis::design::path $root] --corner tt --vdd {} \
+    set usage "usage: lubnis model --nodal \[--design FILE\] \[--corner NAME | --conditions A,B|all\] \[--vdd V\] \[--tables DIR\] \[--spec FILE,FILE\] \[--out DIR\] \[--jobs N\] \[--linear\] \[--window NS\] \[--stop NS\]"
+    set options [dict create --design [lubnis::design::path $root] --corner {} --conditions {} --vdd {} \
         --tables [file join $root build tables] --out [file join $root build model] --jobs {} \
-        --spec [join [list [file join $root signoff neg_inductor.limits.toml] [file join $root targets crossings.toml]] ,]]
+        --spec {} --window {} --stop {}]
     set linear 0
     while {$arguments ne {}} {
         set arguments [lassign $arguments key]
@@ -982,32 +1072,19 @@ proc lubnis::nodal::main {root arguments} {
             continue
         }
         if {![dict exists $options $key] || $arguments eq {}} {
-            error "usage: lubnis model --nodal \[--design FILE\] \[--corner NAME\] \[--vdd V\] \[--tables DIR\] \[--spec FILE,FILE\] \[--out DIR\] \[--jobs N\] \[--linear\]"
+            error $usage
         }
         set arguments [lassign $arguments value]
         dict set options $key $value
     }
     set design [lubnis::design::load [dict get $options --design]]
-    set corners [dict create]
-    foreach path [split [dict get $options --spec] ,] {
-        set corners [dict merge $corners [lubnis::spec::corners $path]]
-    }
-    set corner [dict get $options --corner]
-    if {![dict exists $corners $corner]} {
-        error "no corner $corner (corners: [join [dict keys $corners] {, }])"
-    }
-    set condition [dict get $corners $corner]
-    if {![dict exists $condition vdd]} {
-        dict set condition vdd 3.3
-    }
-    set name $corner
-    if {[dict get $options --vdd] ne {}} {
-        set vdd [dict get $options --vdd]
-        if {![string is double -strict $vdd] || $vdd < 2.5 || $vdd > 3.6} {
-            error "--vdd is $vdd (2.5 to 3.6 V)"
+    if {[dict get $options --spec] eq {}} {
+        set known [lubnis::spec::conditions $root]
+    } else {
+        set known [dict create]
+        foreach path [split [dict get $options --spec] ,] {
+            set known [dict merge $known [lubnis::spec::corners $path]]
         }
-        dict set condition vdd $vdd
-        set name ${corner}_${vdd}v
     }
     set jobs [dict get $options --jobs]
     if {$jobs eq {}} {
@@ -1016,15 +1093,92 @@ proc lubnis::nodal::main {root arguments} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "--jobs is $jobs"
     }
-    set tables [tables [dict get $options --tables] $corner]
-    set out [file join [dict get $options --out] $name]
-    file mkdir $out
-    set transient {}
-    if {!$linear} {
-        set transient [list lubnis::nodal::transient $design $condition [file join $out pulse] $jobs]
+    set pulse [dict create]
+    foreach {key name scale} {--window window 1e-9 --stop stop 1} {
+        set value [dict get $options $key]
+        if {$value eq {}} {
+            continue
+        }
+        if {![string is double -strict $value] || $value <= 0 || ($key eq "--window" && $value > 1000)} {
+            error "$key is $value (ns[expr {$key eq "--window" ? ", at most 1000" : ""}])"
+        }
+        dict set pulse $name [expr {$value * $scale}]
     }
-    set result [evaluate $design $condition $tables $transient]
-    set generator "bin/lubnis model --nodal --corner $corner[expr {[dict get $options --vdd] ne {} ? " --vdd [dict get $options --vdd]" : ""}][expr {$linear ? " --linear" : ""}]"
+
+    # CONDITIONS
+    set names [split [dict get $options --conditions] ,]
+    if {$names ne {} && [dict get $options --corner] ne {}} {
+        error "give --corner or --conditions, not both"
+    }
+    if {$names eq "all"} {
+        set names [dict keys $known]
+    }
+    if {$names eq {}} {
+        set names [expr {[dict get $options --corner] eq {} ? "tt" : [dict get $options --corner]}]
+    }
+    set conditions [dict create]
+    foreach corner $names {
+        if {![dict exists $known $corner]} {
+            error "no corner $corner (corners: [join [dict keys $known] {, }])"
+        }
+        set condition [dict merge {vdd 3.3 law flat} [dict get $known $corner]]
+        if {![dict exists $condition tables]} {
+            dict set condition tables $corner
+        }
+        set name $corner
+        if {[dict get $options --vdd] ne {}} {
+            set vdd [dict get $options --vdd]
+            if {![string is double -strict $vdd] || $vdd < 2.5 || $vdd > 3.6} {
+                error "--vdd is $vdd (2.5 to 3.6 V)"
+            }
+            dict set condition vdd $vdd
+            set name ${corner}_${vdd}v
+        }
+        dict set conditions $name $condition
+    }
+    set flags [expr {$linear ? " --linear" : ""}]
+    foreach {key value} $pulse {
+        append flags " --$key [dict get $options --$key]"
+    }
+    if {[dict get $options --vdd] ne {}} {
+        append flags " --vdd [dict get $options --vdd]"
+    }
+
+    # ONE CONDITION
+    if {[dict size $conditions] == 1} {
+        set name [lindex [dict keys $conditions] 0]
+        set condition [dict get $conditions $name]
+        set tables [tables [dict get $options --tables] [dict get $condition tables] $condition]
+        set out [file join [dict get $options --out] $name]
+        file mkdir $out
+        set transient {}
+        if {!$linear} {
+            set transient [list lubnis::nodal::transient $design $condition [file join $out pulse] $jobs $pulse]
+        }
+        set result [evaluate $design $condition $tables $transient]
+        write $result $name $out "bin/lubnis model --nodal --corner [lindex $names 0]$flags"
+        puts [report $result $name]
+        return
+    }
+
+    # MANY CONDITIONS
+    set out [file normalize [dict get $options --out]]
+    set started [clock milliseconds]
+    set results [lubnis::workers::evaluate $design $conditions \
+        [dict create tables [dict get $options --tables] transient [expr {!$linear}] pulse $pulse] \
+        $jobs [file join $out run]]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set generator "bin/lubnis model --nodal --conditions [dict get $options --conditions]$flags"
+    dict for {name result} $results {
+        file mkdir [file join $out $name]
+        write $result $name [file join $out $name] $generator
+    }
+    puts [summary $results]
+    puts [format "%d conditions in %.1f s on %d jobs" [dict size $results] $seconds $jobs]
+}
+
+# Figures, elements and the numpy check file of one condition.
+proc lubnis::nodal::write {result name out generator} {
     set channel [open [file join $out figures.tsv] w]
     puts -nonewline $channel [figures_text $result $name $generator]
     close $channel
@@ -1042,7 +1196,41 @@ proc lubnis::nodal::main {root arguments} {
         lubnis::matrix::write_check [file join $out eigen_vtune$vtune.txt] \
             [dict get $system g] [dict get $system c] [dict get $result end $vtune poles]
     }
-    puts [report $result $name]
+}
+
+# One line a condition and the worst of each judged figure.
+proc lubnis::nodal::summary {results} {
+    set lines [list [format "%-16s %5s %4s %8s %8s %8s %8s %8s %8s %7s %9s" \
+        condition vdd law low_nh high_nh flat_pct q_min ratio idd_ma decay_ns worst_net]]
+    set figures [dict create]
+    dict for {name result} $results {
+        set condition [dict get $result condition]
+        set decay [dict get $result decay_ns]
+        lappend lines [format "%-16s %5.2f %4s %8.4g %8.4g %8.4g %8.4g %8.4g %8.4g %7s %9s" $name \
+            [dict get $condition vdd] [dict get $condition law] [dict get $result lneg_low_nh] \
+            [dict get $result lneg_high_nh] [dict get $result flat_dev_pct] [dict get $result q_min] \
+            [dict get $result ratio] [dict get $result idd_ma] \
+            [expr {$decay eq {} ? "not run" : [format %.4g $decay]}] [join [dict get $result worst_net] @]]
+        dict set figures $name [dict create ratio [dict get $result ratio] flat_dev_pct [dict get $result flat_dev_pct] \
+            q_min [dict get $result q_min] idd_ma [dict get $result idd_ma] decay_ns [expr {$decay eq {} ? 0.0 : $decay}]]
+    }
+    # A decay left open at any condition leaves the worst decay open.
+    set open 0
+    dict for {name result} $results {
+        if {[dict get $result decay_ns] eq {}} {
+            set open 1
+        }
+    }
+    lappend lines {} "worst"
+    dict for {figure entry} [worst $figures] {
+        lassign $entry value name
+        if {$figure eq "decay_ns" && $open} {
+            lappend lines [format "%-16s %s" $figure "not run"]
+            continue
+        }
+        lappend lines [format "%-16s %10.4g at %s" $figure $value $name]
+    }
+    join $lines \n
 }
 
 # CONFIRMATION
@@ -1187,20 +1375,90 @@ proc lubnis::nodal::compare_line {label predicted simulated limit unit args} {
     format "%-30s %12.5g %12.5g %12s  %s" $label $predicted $simulated $shown $verdict
 }
 
+# The AC and DC rows of the specification at many conditions, predicted
+# against simulated, one line a condition, with the binding limits that each
+# side misses.
+proc lubnis::nodal::ac_table {model_folder simulated_path conditions limits} {
+    set simulated [read_figures $simulated_path 3]
+    set rows {
+        lneg_low_nh zin.lneg_low_nh lneg_high_nh zin.lneg_high_nh flat_dev_pct zin.flat_dev_pct
+        q_min zin.q_min ratio tune.lneg_ratio idd_ma supply.idd_ma
+    }
+    set lines [list [format "%-17s %4s %4s %15s %15s %13s %13s %13s %13s  %s" condition vdd law \
+        "|L| 0 V (nH)" "|L| 3.3 V (nH)" "flat (%)" q_min ratio "idd (mA)" "misses (model; ngspice)"]]
+    dict for {name condition} $conditions {
+        set predicted [read_figures [file join $model_folder $name figures.tsv] 2]
+        if {![dict exists $simulated $name]} {
+            error "$simulated_path has no $name"
+        }
+        set measured [dict get $simulated $name]
+        set cells {}
+        set model_misses {}
+        set simulated_misses {}
+        foreach {model_name simulated_name} $rows {
+            foreach side {predicted measured} {
+                if {![dict exists [set $side] [expr {$side eq "predicted" ? $model_name : $simulated_name}]]} {
+                    error "no [expr {$side eq "predicted" ? "$model_name in the model's" : "$simulated_name in the simulated"}] figures of $name"
+                }
+            }
+            set model [dict get $predicted $model_name]
+            set value [dict get $measured $simulated_name]
+            lappend cells [format "%6.4g / %-6.4g" $model $value]
+            if {[dict exists $limits $simulated_name]} {
+                lassign [dict get $limits $simulated_name] sense bound
+                foreach {side figure} [list model_misses $model simulated_misses $value] {
+                    if {($sense eq "min" && $figure < $bound) || ($sense eq "max" && $figure > $bound)} {
+                        lappend $side $model_name
+                    }
+                }
+            }
+        }
+        lappend lines [format "%-17s %4.2f %4s %15s %15s %13s %13s %13s %13s  %s; %s" $name \
+            [dict get $condition vdd] [dict get $condition law] {*}$cells \
+            [expr {$model_misses eq {} ? "none" : [join $model_misses {, }]}] \
+            [expr {$simulated_misses eq {} ? "none" : [join $simulated_misses {, }]}]]
+    }
+    join $lines \n
+}
+
 proc lubnis::nodal::confirmation_main {root arguments} {
+    set usage "usage: lubnis confirmation \[--design FILE\] \[--model DIR\] \[--simulated FILE\] \[--corners A,B|all\] \[--rows all|ac\]"
     set options [dict create --design [lubnis::design::path $root] --model [file join $root build model] \
-        --simulated [file join $root build confirm figures.tsv] --corners tt,ff_cold,ss_hot]
+        --simulated [file join $root build confirm figures.tsv] --corners tt,ff_cold,ss_hot --rows all]
     if {[llength $arguments] % 2 != 0} {
-        error "usage: lubnis confirmation \[--design FILE\] \[--model DIR\] \[--simulated FILE\] \[--corners A,B\]"
+        error $usage
     }
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
-            error "lubnis confirmation: unknown option $key"
+            error "lubnis confirmation: unknown option $key\n$usage"
         }
         dict set options $key $value
     }
-    set design [lubnis::design::load [dict get $options --design]]
-    set result [confirmation [dict get $options --model] [dict get $options --simulated] \
-        [split [dict get $options --corners] ,] [lubnis::netlist::nets $design]]
-    puts [dict get $result text]
+    set names [split [dict get $options --corners] ,]
+    if {$names eq "all"} {
+        set names [dict keys [lubnis::spec::conditions $root]]
+    }
+    switch -- [dict get $options --rows] {
+        all {
+            set design [lubnis::design::load [dict get $options --design]]
+            set result [confirmation [dict get $options --model] [dict get $options --simulated] \
+                $names [lubnis::netlist::nets $design]]
+            puts [dict get $result text]
+        }
+        ac {
+            set known [lubnis::spec::conditions $root]
+            set conditions [dict create]
+            foreach name $names {
+                if {![dict exists $known $name]} {
+                    error "no condition $name (conditions: [join [dict keys $known] {, }])"
+                }
+                dict set conditions $name [dict get $known $name]
+            }
+            puts [ac_table [dict get $options --model] [dict get $options --simulated] $conditions \
+                [lubnis::spec::limits [file join $root signoff neg_inductor.limits.toml]]]
+        }
+        default {
+            error "lubnis confirmation: --rows is [dict get $options --rows]\n$usage"
+        }
+    }
 }

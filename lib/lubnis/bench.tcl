@@ -1,0 +1,128 @@
+namespace eval lubnis::bench {}
+
+# The model against ngspice on one design point at every condition: table
+# loading, the model in this process and on workers, and ngspice's op, zin
+# and tune of the same point. Every time comes from the one run.
+proc lubnis::bench::run {root design conditions tables jobs out} {
+    file delete -force $out
+    file mkdir $out
+    set times [dict create]
+
+    # TABLES
+    set corners [lsort -unique [lmap {name condition} $conditions {dict get $condition tables}]]
+    set started [clock microseconds]
+    foreach corner $corners {
+        set first [lindex [lmap {name condition} $conditions {
+            expr {[dict get $condition tables] eq $corner ? $condition : [continue]}
+        }] 0]
+        lubnis::nodal::tables $tables $corner $first
+    }
+    dict set times tables [seconds $started]
+
+    # MODEL IN THIS PROCESS
+    # Linear figures, decays by the sum of modes, each condition's core time
+    # split into the AC and DC figures with the poles, and the decays.
+    array set lubnis::nodal::seconds {figures 0.0 decays 0.0}
+    set loaded [dict create]
+    set split [dict create]
+    dict for {name condition} $conditions {
+        set corner [dict get $condition tables]
+        if {![dict exists $loaded $corner]} {
+            dict set loaded $corner [lubnis::nodal::tables $tables $corner $condition]
+        }
+        set before [array get lubnis::nodal::seconds]
+        lubnis::nodal::evaluate $design $condition [dict get $loaded $corner]
+        dict set split $name [lmap key {figures decays} {
+            expr {$lubnis::nodal::seconds($key) - [dict get $before $key]}
+        }]
+    }
+
+    # MODEL ON WORKERS
+    set options [dict create tables $tables transient 0 pulse {}]
+    set started [clock microseconds]
+    lubnis::workers::evaluate $design $conditions $options 1 [file join $out serial]
+    dict set times model_serial [seconds $started]
+    set started [clock microseconds]
+    lubnis::workers::evaluate $design $conditions $options $jobs [file join $out parallel]
+    dict set times model_parallel [seconds $started]
+
+    # NGSPICE
+    set runs [dict create]
+    dict for {name condition} $conditions {
+        dict set runs $name [list $condition [lubnis::confirm::plan $design {op zin}] \
+            [lubnis::netlist::block $design $condition]]
+    }
+    set started [clock microseconds]
+    lubnis::confirm::runs {} $runs [file join $out ngspice_serial] 1
+    dict set times ngspice_serial [seconds $started]
+    set started [clock microseconds]
+    lubnis::confirm::runs {} $runs [file join $out ngspice_parallel] $jobs
+    dict set times ngspice_parallel [seconds $started]
+
+    report $times $split [llength $corners] $jobs
+}
+
+proc lubnis::bench::seconds {started} {
+    expr {1e-6 * ([clock microseconds] - $started)}
+}
+
+proc lubnis::bench::report {times split corners jobs} {
+    set count [dict size $split]
+    set figures [lmap {name pair} $split {lindex $pair 0}]
+    set decays [lmap {name pair} $split {lindex $pair 1}]
+    set totals [lmap a $figures b $decays {expr {$a + $b}}]
+    set lines [list [format "%d conditions, %d table corners, %d jobs" $count $corners $jobs] {}]
+    lappend lines [format "%-44s %10s %10s" "one condition, one core" "mean (s)" "most (s)"]
+    foreach {label values} [list "AC and DC figures with the poles" $figures "linear decays, every net, both ends" $decays \
+            "whole evaluation" $totals] {
+        lappend lines [format "%-44s %10.3f %10.3f" $label \
+            [expr {[tcl::mathop::+ {*}$values] / $count}] [tcl::mathfunc::max {*}$values]]
+    }
+    lappend lines {} [format "%-44s %10s" "run" "time (s)"]
+    foreach {key label} {
+        tables "loading every table corner once"
+        model_serial "model, 25 conditions, one worker"
+        model_parallel "model, 25 conditions, all jobs"
+        ngspice_serial "ngspice op and zin, 25 conditions, one job"
+        ngspice_parallel "ngspice op and zin, 25 conditions, all jobs"
+    } {
+        lappend lines [format "%-44s %10.2f" [string map [list 25 $count] $label] [dict get $times $key]]
+    }
+    lappend lines {} "ratios"
+    foreach {label numerator denominator} {
+        "model against ngspice, one job" model_serial ngspice_serial
+        "model against ngspice, all jobs" model_parallel ngspice_parallel
+        "model, one job against all jobs" model_serial model_parallel
+        "ngspice, one job against all jobs" ngspice_serial ngspice_parallel
+    } {
+        lappend lines [format "%-44s %10.2f" $label [expr {[dict get $times $numerator] / [dict get $times $denominator]}]]
+    }
+    lappend lines [format "%-44s %10.1f" "candidate at every condition, core s" [tcl::mathop::+ {*}$totals]]
+    join $lines \n
+}
+
+# lubnis bench [--design FILE] [--tables DIR] [--jobs N] [--out DIR]
+proc lubnis::bench::main {root arguments} {
+    set usage "usage: lubnis bench \[--design FILE\] \[--tables DIR\] \[--jobs N\] \[--out DIR\]"
+    set options [dict create --design [lubnis::design::path $root] --tables [file join $root build tables] \
+        --jobs {} --out [file join $root build bench]]
+    if {[llength $arguments] % 2 != 0} {
+        error $usage
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "lubnis bench: unknown option $key\n$usage"
+        }
+        dict set options $key $value
+    }
+    set jobs [dict get $options --jobs]
+    if {$jobs eq {}} {
+        set jobs [exec nproc]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "lubnis bench: --jobs is $jobs"
+    }
+    set design [lubnis::design::load [dict get $options --design]]
+    puts [run $root $design [lubnis::spec::conditions $root] [dict get $options --tables] $jobs \
+        [file normalize [dict get $options --out]]]
+}
