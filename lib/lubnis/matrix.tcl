@@ -427,7 +427,15 @@ proc lubnis::matrix::reflector {x} {
 }
 
 proc lubnis::matrix::hessenberg {H} {
+    lindex [reduction $H] 0
+}
+
+# The Hessenberg form with the reflections that make it, each as the row it
+# starts at, its vector and its beta, so that a vector of the form can be
+# taken back to the matrix's own basis.
+proc lubnis::matrix::reduction {H} {
     set n [llength $H]
+    set reflections {}
     for {set k 0} {$k < $n - 2} {incr k} {
         set reflection [reflector [lmap row [lrange $H $k+1 end] {lindex $row $k}]]
         if {$reflection eq ""} {
@@ -440,8 +448,213 @@ proc lubnis::matrix::hessenberg {H} {
         for {set i [expr {$k + 2}]} {$i < $n} {incr i} {
             lset H $i $k 0.0
         }
+        lappend reflections [list [expr {$k + 1}] $v $beta]
     }
-    return $H
+    list $H $reflections
+}
+
+# Q x for the reflections of reduction, on real and imaginary parts alike.
+proc lubnis::matrix::unreduce {reflections real imaginary} {
+    foreach reflection [lreverse $reflections] {
+        lassign $reflection top v beta
+        set end [expr {$top + [llength $v] - 1}]
+        foreach part {real imaginary} {
+            set slice [lrange [set $part] $top $end]
+            set sum 0.0
+            foreach a $v b $slice {
+                set sum [expr {$sum + $a * $b}]
+            }
+            if {$sum != 0.0} {
+                set factor [expr {$beta * $sum}]
+                set $part [lreplace [set $part] $top $end {*}[lmap b $slice a $v {expr {$b - $factor * $a}}]]
+            }
+        }
+    }
+    list $real $imaginary
+}
+
+# LU of H - mu with row exchanges between neighbours, which takes n^2
+# steps on an upper Hessenberg matrix. A zero pivot is set to rounding size,
+# as inverse iteration wants.
+proc lubnis::matrix::hessenberg_factor {H mr mi tiny} {
+    set n [llength $H]
+    set real {}
+    set imaginary {}
+    set i 0
+    foreach row $H {
+        set first [expr {max(0, $i - 1)}]
+        set re_row [lrange $row $first end]
+        set im_row [lrepeat [llength $re_row] 0.0]
+        lset re_row [expr {$i - $first}] [expr {[lindex $row $i] - $mr}]
+        lset im_row [expr {$i - $first}] [expr {-$mi}]
+        lappend real $re_row
+        lappend imaginary $im_row
+        incr i
+    }
+    set upper_real {}
+    set upper_imaginary {}
+    set steps {}
+    set top_real [lindex $real 0]
+    set top_imaginary [lindex $imaginary 0]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set next_real [lindex $real $k+1]
+        set next_imaginary [lindex $imaginary $k+1]
+        set swap [expr {hypot([lindex $next_real 0], [lindex $next_imaginary 0])
+            > hypot([lindex $top_real 0], [lindex $top_imaginary 0])}]
+        if {$swap} {
+            lassign [list $next_real $next_imaginary $top_real $top_imaginary] top_real top_imaginary next_real next_imaginary
+        }
+        set pr [lindex $top_real 0]
+        set pi [lindex $top_imaginary 0]
+        if {hypot($pr, $pi) == 0.0} {
+            set pr $tiny
+        }
+        set magnitude [expr {$pr * $pr + $pi * $pi}]
+        set ar [lindex $next_real 0]
+        set ai [lindex $next_imaginary 0]
+        set fr [expr {($ar * $pr + $ai * $pi) / $magnitude}]
+        set fi [expr {($ai * $pr - $ar * $pi) / $magnitude}]
+        set rest_real [lmap a [lrange $next_real 1 end] p [lrange $top_real 1 end] q [lrange $top_imaginary 1 end] {
+            expr {$a - $fr * $p + $fi * $q}
+        }]
+        set rest_imaginary [lmap b [lrange $next_imaginary 1 end] p [lrange $top_real 1 end] q [lrange $top_imaginary 1 end] {
+            expr {$b - $fr * $q - $fi * $p}
+        }]
+        lset top_real 0 $pr
+        lset top_imaginary 0 $pi
+        lappend upper_real $top_real
+        lappend upper_imaginary $top_imaginary
+        lappend steps [list $swap $fr $fi]
+        set top_real $rest_real
+        set top_imaginary $rest_imaginary
+    }
+    if {hypot([lindex $top_real 0], [lindex $top_imaginary 0]) == 0.0} {
+        lset top_real 0 $tiny
+    }
+    lappend upper_real $top_real
+    lappend upper_imaginary $top_imaginary
+    list $steps $upper_real $upper_imaginary
+}
+
+proc lubnis::matrix::hessenberg_substitute {factors vr vi} {
+    lassign $factors steps upper_real upper_imaginary
+    set n [llength $upper_real]
+
+    # FORWARD
+    set k 0
+    foreach entry $steps {
+        lassign $entry swap fr fi
+        if {$swap} {
+            set value [lindex $vr $k]
+            lset vr $k [lindex $vr $k+1]
+            lset vr $k+1 $value
+            set value [lindex $vi $k]
+            lset vi $k [lindex $vi $k+1]
+            lset vi $k+1 $value
+        }
+        set br [lindex $vr $k]
+        set bi [lindex $vi $k]
+        lset vr $k+1 [expr {[lindex $vr $k+1] - $fr * $br + $fi * $bi}]
+        lset vi $k+1 [expr {[lindex $vi $k+1] - $fr * $bi - $fi * $br}]
+        incr k
+    }
+
+    # BACK
+    set xr {}
+    set xi {}
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set row_real [lindex $upper_real $k]
+        set row_imaginary [lindex $upper_imaginary $k]
+        set sr [lindex $vr $k]
+        set si [lindex $vi $k]
+        foreach p [lrange $row_real 1 end] q [lrange $row_imaginary 1 end] u $xr v $xi {
+            set sr [expr {$sr - $p * $u + $q * $v}]
+            set si [expr {$si - $p * $v - $q * $u}]
+        }
+        set pr [lindex $row_real 0]
+        set pi [lindex $row_imaginary 0]
+        set magnitude [expr {$pr * $pr + $pi * $pi}]
+        set xr [linsert $xr 0 [expr {($sr * $pr + $si * $pi) / $magnitude}]]
+        set xi [linsert $xi 0 [expr {($si * $pr - $sr * $pi) / $magnitude}]]
+    }
+    list $xr $xi
+}
+
+# Inverse iteration on an upper Hessenberg matrix. Returns the unit vector
+# as real and imaginary parts.
+proc lubnis::matrix::hessenberg_vector {H lambda scale} {
+    variable refinements
+    variable epsilon
+    lassign $lambda re im
+    set shift [expr {1e-10 * max($scale, hypot($re, $im))}]
+    set factors [hessenberg_factor $H [expr {$re + $shift}] [expr {$im + $shift}] [expr {$epsilon * $scale}]]
+    set n [llength $H]
+    set vr {}
+    set vi {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend vr [expr {cos($k) / sqrt($n)}]
+        lappend vi [expr {sin($k) / sqrt($n)}]
+    }
+    for {set step 0} {$step < $refinements} {incr step} {
+        lassign [hessenberg_substitute $factors $vr $vi] xr xi
+        set length 0.0
+        foreach a $xr b $xi {
+            set length [expr {$length + $a * $a + $b * $b}]
+        }
+        set length [expr {sqrt($length)}]
+        set vr [lmap a $xr {expr {$a / $length}}]
+        set vi [lmap b $xi {expr {$b / $length}}]
+    }
+    list $vr $vi
+}
+
+# TRANSFER
+# One entry of (G + sC)^-1 over many frequencies: the descriptor reduced to
+# its state, balanced and brought to Hessenberg form once, so that each
+# frequency is an n^2 solve. The entry's node must hold capacitance.
+proc lubnis::matrix::transfer {G C index} {
+    set state [state $G $C]
+    set position [lsearch -exact [dict get $state dynamic] $index]
+    if {$position < 0} {
+        error "variable $index has no capacitance, so its entry has a direct part"
+    }
+    set n [llength [dict get $state dynamic]]
+    set unit [lrepeat $n 0.0]
+    lset unit $position 1.0
+    set b [lindex [solve [dict get $state Cdd] [list $unit]] 0]
+    lassign [balance [dict get $state A]] balanced scales
+    set b [lmap value $b scale $scales {expr {$value / $scale}}]
+    set c [lmap value $unit scale $scales {expr {$value * $scale}}]
+    lassign [reduction $balanced] H reflections
+    foreach reflection $reflections {
+        lassign $reflection top v beta
+        set end [expr {$top + [llength $v] - 1}]
+        foreach name {b c} {
+            set slice [lrange [set $name] $top $end]
+            set sum 0.0
+            foreach a $v x $slice {
+                set sum [expr {$sum + $a * $x}]
+            }
+            set factor [expr {$beta * $sum}]
+            set $name [lreplace [set $name] $top $end {*}[lmap x $slice a $v {expr {$x - $factor * $a}}]]
+        }
+    }
+    dict create H $H b $b c $c scale [largest $balanced]
+}
+
+# c (j omega - H)^-1 b, as {re im}
+proc lubnis::matrix::transfer_at {transfer omega} {
+    variable epsilon
+    set H [dict get $transfer H]
+    set factors [hessenberg_factor $H 0.0 $omega [expr {$epsilon * [dict get $transfer scale]}]]
+    lassign [hessenberg_substitute $factors [dict get $transfer b] [lrepeat [llength $H] 0.0]] xr xi
+    set re 0.0
+    set im 0.0
+    foreach weight [dict get $transfer c] a $xr b $xi {
+        set re [expr {$re - $weight * $a}]
+        set im [expr {$im - $weight * $b}]
+    }
+    list $re $im
 }
 
 # EIGENVALUES
@@ -625,14 +838,20 @@ proc lubnis::matrix::iterate {balanced lambda} {
 }
 
 # EIGENVECTORS
-proc lubnis::matrix::eigenvector {A lambda {balancing {}}} {
+proc lubnis::matrix::eigenvector {A lambda {balancing {}} {reduced {}}} {
     lassign [parts [list $lambda] eigenvalue] re im
     if {$balancing eq {}} {
         set balancing [balance [square $A matrix]]
     }
     lassign $balancing balanced scales
     set scale [largest $balanced]
-    set y [lindex [iterate $balanced [list $re $im]] 0]
+    if {$reduced eq {}} {
+        set reduced [reduction $balanced]
+    }
+    lassign $reduced H reflections
+    lassign [hessenberg_vector $H [list $re $im] $scale] vr vi
+    lassign [unreduce $reflections $vr $vi] vr vi
+    set y [lmap a $vr b $vi {list $a $b}]
 
     # RESIDUAL CHECK
     set residual {}
@@ -680,6 +899,7 @@ proc lubnis::matrix::modes {A} {
 
 proc lubnis::matrix::eigenvectors {A values} {
     set balancing [balance [square $A matrix]]
+    set reduced [reduction [lindex $balancing 0]]
     set vectors {}
     foreach value $values {
         lassign $value re im
@@ -694,7 +914,7 @@ proc lubnis::matrix::eigenvectors {A values} {
                 list [lindex $entry 0] [expr {0.0 - [lindex $entry 1]}]
             }]
         } else {
-            lappend vectors [eigenvector $A $value $balancing]
+            lappend vectors [eigenvector $A $value $balancing $reduced]
         }
     }
     return $vectors

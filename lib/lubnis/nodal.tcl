@@ -498,9 +498,10 @@ proc lubnis::nodal::frequencies {} {
 
 # L(f), R and Q over the band at one vtune.
 proc lubnis::nodal::sweep {system} {
+    set transfer [lubnis::matrix::transfer [dict get $system g] [dict get $system c] [dict get $system index port]]
     set rows {}
     foreach frequency [frequencies] {
-        lassign [impedance $system port $frequency] real imaginary
+        lassign [lubnis::matrix::transfer_at $transfer [expr {2.0 * acos(-1) * $frequency}]] real imaginary
         lappend rows [list $frequency [expr {$imaginary / (2.0 * acos(-1) * $frequency)}] $real \
             [expr {$real == 0 ? 1e300 : abs($imaginary) / abs($real)}]]
     }
@@ -650,25 +651,44 @@ proc lubnis::nodal::decay {values amplitudes} {
     variable fraction
     variable resolution
     set total 0.0
-    set modes {}
-    set speeds {}
     set decaying 1
     foreach value $values amplitude $amplitudes {
         lassign $value sigma omega
         lassign $amplitude ar ai
-        set magnitude [expr {hypot($ar, $ai)}]
-        set total [expr {$total + $magnitude}]
-        lappend modes $sigma $omega $ar $ai
-        if {$magnitude > 0} {
-            lappend speeds [list [expr {hypot($sigma, $omega)}] $magnitude $sigma]
-        }
-        if {$sigma > 0 && $magnitude > 0} {
+        set total [expr {$total + hypot($ar, $ai)}]
+        if {$sigma > 0 && hypot($ar, $ai) > 0} {
             set decaying 0
         }
     }
     if {$total == 0.0} {
         error "the kick does not reach the port"
     }
+
+    # MODES
+    # A decaying mode below 1e-18 of the total is dropped from the sum once
+    # it gets there, which no figure can see. The step rule reads the modes
+    # by speed, fastest first.
+    set real {}
+    set complex {}
+    set speeds {}
+    set dead [expr {1e-18 * $total}]
+    foreach value $values amplitude $amplitudes {
+        lassign $value sigma omega
+        lassign $amplitude ar ai
+        set magnitude [expr {hypot($ar, $ai)}]
+        if {$magnitude == 0.0} {
+            continue
+        }
+        set ends [expr {$sigma < 0 && $magnitude > $dead ? log($dead / $magnitude) / $sigma : Inf}]
+        if {$omega == 0.0} {
+            lappend real [list $ends $sigma $ar $magnitude]
+        } else {
+            lappend complex [list $ends $sigma $omega $ar $ai $magnitude]
+        }
+        lappend speeds [list [expr {hypot($sigma, $omega)}] $magnitude $sigma]
+    }
+    set real [concat {*}[lsort -real -decreasing -index 0 $real]]
+    set complex [concat {*}[lsort -real -decreasing -index 0 $complex]]
     set speeds [lsort -real -decreasing -index 0 $speeds]
     set large [expr {1e-6 * $total}]
     set rounding [expr {64.0 * [llength $values] * 2.2e-16 * $total}]
@@ -677,9 +697,21 @@ proc lubnis::nodal::decay {values amplitudes} {
     set samples {}
     set peak 0.0
     set count 0
+    set gone 0
     while 1 {
+        while {$real ne {} && [lindex $real end-3] <= $time} {
+            set real [lrange $real 0 end-4]
+            incr gone
+        }
+        while {$complex ne {} && [lindex $complex end-5] <= $time} {
+            set complex [lrange $complex 0 end-6]
+            incr gone
+        }
         set voltage 0.0
-        foreach {sigma omega ar ai} $modes {
+        foreach {ends sigma ar magnitude} $real {
+            set voltage [expr {$voltage + exp($sigma * $time) * $ar}]
+        }
+        foreach {ends sigma omega ar ai magnitude} $complex {
             set voltage [expr {$voltage + exp($sigma * $time) * ($ar * cos($omega * $time) - $ai * sin($omega * $time))}]
         }
         lappend samples $time $voltage
@@ -688,9 +720,12 @@ proc lubnis::nodal::decay {values amplitudes} {
             break
         }
         if {$decaying && [incr count] % 8 == 0} {
-            set envelope $rounding
-            foreach {sigma omega ar ai} $modes {
-                set envelope [expr {$envelope + hypot($ar, $ai) * exp($sigma * $time)}]
+            set envelope [expr {$rounding + $gone * $dead}]
+            foreach {ends sigma ar magnitude} $real {
+                set envelope [expr {$envelope + $magnitude * exp($sigma * $time)}]
+            }
+            foreach {ends sigma omega ar ai magnitude} $complex {
+                set envelope [expr {$envelope + $magnitude * exp($sigma * $time)}]
             }
             if {$envelope <= $fraction * $peak} {
                 break
