@@ -7,7 +7,7 @@ CORNERS = tt ff_cold ss_hot ss_cold
 SPECS = signoff/neg_inductor.limits.toml,targets/crossings.toml
 TABLES = $(foreach corner,$(CORNERS),$(foreach device,nfet_g5v0d10v5 pfet_g5v0d10v5 varactor,build/tables/$(device)_$(corner).tsv))
 
-.PHONY: all tables reduced-tables paper-example paper-figure stability-grid crosscheck model model-crosscheck confirmation schematic layout signoff unit test clean
+.PHONY: all tables reduced-tables paper-example paper-figure stability-grid crosscheck model model-crosscheck confirmation conditions bench schematic layout signoff unit test clean
 
 all: signoff
 
@@ -61,6 +61,19 @@ confirmation: model
 	bin/lubnis confirm --corners tt,ff_cold,ss_hot --jobs 3
 	bin/lubnis confirmation > build/confirm/confirmation.txt
 	cat build/confirm/confirmation.txt
+
+# The design point at the 25 conditions of targets/conditions.toml, the
+# model beside ngspice's zin, tune and supply; the table goes into
+# doc/model.rst.
+conditions: $(TABLES)
+	bin/lubnis model --nodal --linear --conditions all --out build/conditions/model
+	bin/lubnis confirm --corners all --benches zin --out build/conditions/ngspice
+	bin/lubnis confirmation --model build/conditions/model --simulated build/conditions/ngspice/figures.tsv \
+		--corners all --rows ac | tee build/conditions/table.txt
+
+# Model against ngspice on the design point at every condition; not a test.
+bench: $(TABLES)
+	bin/lubnis bench --out build/bench | tee build/bench.txt
 
 # SCHEMATIC
 schematic: build/xschem/inverter_pair.spice

@@ -124,7 +124,22 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - Pulse and Monte Carlo runs overrun the two-core budget.
      - serious
      - One shared pulse-free reference a corner and vtune end, pinned ngspice threads, budgets from measured times.
-     - Not built (lubnis:benches, lubnis:mc). The tables run one single-threaded ngspice a corner, and .ci/run prints their stage time.
+     - Partly. The model's transient path runs each vtune end as one single-threaded ngspice process with one pulse-free reference that every net shares (lib/lubnis/nodal.tcl, lubnis::nodal::transient, nodal-3.7). The pulse and Monte Carlo benches are not built (lubnis:benches, lubnis:mc). The tables run one single-threaded ngspice a corner, and .ci/run prints their stage time.
+   * - R20
+     - With every res_xhigh_po body at the kit's temperature law, the studied point misses q_min (2.85) and flatness (18.9 %) at ff, 85 °C, 3.6 V with low passives, which signoff's temperature-flat bodies hide.
+     - serious
+     - The sizer scores 25 conditions, 12 of them with the law put in by lengthening each body, tables cover every process and temperature named, and the loader refuses a table of another one. The crossings run repeats the benches on the extracted netlist with lengthened bodies.
+     - Partly. targets/conditions.toml and lubnis::spec::conditions give the 25 conditions (law-5.1 to law-5.5), the five table corners cover them, and a table of another process or temperature fails (nodal-7.7). The law's factor is held against hand values at -40 and 85 °C for every passive corner (law-1.1) and against the older model set's own law in ngspice (law-4.1), and the lengthened body against the factor (law-3.1). `make conditions` reproduces the case in ngspice, q_min 2.853 and flatness 18.86 % at ff_hot_3v6_law, with the model beside it (doc/model.rst). The sizer and the crossings run on the extracted netlist are not built (lubnis:sizer, lubnis:crossings), and signoff/pending holds the tool row neg_inductor:law.
+   * - R21
+     - The transient path costs 260 to 294 core-s a condition, each group of nets with its own reference, and `size --check` with transients would take about 52 minutes on two cores.
+     - serious
+     - Transients only on finalists, one reference a condition and vtune end, an end time of 250 ns, a stop at the first failing net, and `size --check` on the linear figures.
+     - Partly. The transient path now runs one process a vtune end with one shared reference, takes `--window` (250 ns for the sizer) and `--stop` (confirm-4.4 to confirm-4.7, nodal-3.8), and costs about 27 core-s at tt with a 250 ns window. Conditions run on workers with results equal to the serial run's (workers-1.1). The sizer and `size --check` are not built (lubnis:sizer).
+   * - R22
+     - Decay by the modes' envelope moves the figures by 0.5 to 2.5 times in both directions.
+     - serious
+     - Decay stays the exact sum of modes, the envelope only bounds where stepping may stop, and the last crossing is bisected between the last two samples.
+     - Every figure of the studied point at tt, ff_cold and ss_hot, linear decays of every net included, stays within 1e-6 of the report from before the change (nodal-8, tests/cases/model_studied_CORNER.tsv, worst 2.1e-7). The crossing is bisected to 1e-6 ns, and nodal-2.10 to nodal-2.12 hold crossings just before and after a sample, two modes in either order and a tail past the window.
 
 Cases of the second reading
 ---------------------------
@@ -157,6 +172,6 @@ The schematic reads its sizes from the design point at netlist time (xschem's tc
 
 The design point now holds the studied tank-hold point with its form named, and the drawn inverter_pair cell keeps the first cut under its own entry until it is redrawn with the cascodes (pending rows lubnis:schematic and lubnis:layout). The pair rows and the nfet_narrowed faults therefore still judge the first cut.
 
-ngspice turns the kit's res_xhigh_po body into a behavioural source and drops its temperature coefficients, so in every simulation the body resistance does not move with temperature (doc/model.rst). The studies' reading of degeneration, in which the resistor's -2.5e-3/K nearly cancels the corners' spread of g_m, cannot be seen in ngspice. The nodal model follows ngspice.
+ngspice turns the kit's res_xhigh_po body into a behavioural source and drops its temperature coefficients, so in every simulation at a flat condition the body resistance does not move with temperature (doc/model.rst). The studies' reading of degeneration, in which the resistor's -2.5e-3/K nearly cancels the corners' spread of g_m, cannot be seen in signoff's simulations. The model and lubnis confirm put the law back at the 12 kit-law conditions by lengthening each body (R20).
 
 The schematic gives each transistor its total width and finger count, and every simulation runs with the option wnflag=1, so the kit's models bin by finger width. Without it a 26 µm, four-finger NMOS is binned as one 26 µm device, and the schematic then draws more current than the four 6.5 µm fingers that the layout extracts to.

@@ -1,7 +1,7 @@
 Device tables
 =============
 
-`lubnis tables` characterises nfet_g5v0d10v5, pfet_g5v0d10v5 and the PMOS varactor at each corner of the specification, and lib/lubnis/lookup.tcl serves the tables to the model and the sizer. Each corner is one ngspice deck run by one single-threaded process, with the same model files that signoff includes for that corner, and the corners run in parallel up to the core count. `make tables` writes build/tables/DEVICE_CORNER.tsv for the three corners and for the crossing ss_cold (ss, -40 °C, passives high) of targets/crossings.toml, which `--spec` takes beside the limits file, and the tables are never committed. The reduced tables under tests/cases/tables come from `make reduced-tables` and carry their generator in the header.
+`lubnis tables` characterises nfet_g5v0d10v5, pfet_g5v0d10v5 and the PMOS varactor at each corner of the specification, and lib/lubnis/lookup.tcl serves the tables to the model and the sizer. Each corner is one ngspice deck run by one single-threaded process, with the same model files that signoff includes for that corner, and the corners run in parallel up to the core count. `make tables` writes build/tables/DEVICE_CORNER.tsv for the three corners and for the table corners ss_cold (ss, -40 °C) and ff_hot (ff, 85 °C) of targets/crossings.toml, which `--spec` takes beside the limits file, and the tables are never committed. These five cover every process and temperature of the 25 conditions in targets/conditions.toml (doc/model.rst), and the nodal model refuses a table whose header names another process or temperature than its condition (nodal-7.7). The reduced tables under tests/cases/tables come from `make reduced-tables` and carry their generator in the header.
 
 Transistors
 -----------
@@ -54,7 +54,7 @@ The model reports its small-signal figures at its inner nodes, and the source an
 Varactor
 --------
 
-The varactor is a pfet_g5v0d10v5 finger of 20 µm with drain and source at vtune, bulk at vdd and the gate on the tank. Its table has two voltage axes, because the well bias moves the threshold: vgs = V(tank) - V(vtune) from -3.3 to 3.3 V in 0.1 V steps and vbs = V(vdd) - V(vtune) from 0 to 3.6 V in 0.6 V steps, at L = 0.5, 1, 2 and 4.1 µm. At each point an AC run at 100 MHz gives the gate admittance, and the table holds its series form: c, the series capacitance per µm² of gate, and r, the series resistance times the gate area (Ω µm²).
+The varactor is a pfet_g5v0d10v5 finger of 20 µm with drain and source at vtune, bulk at vdd and the gate on the tank. Its table has two voltage axes, because the well bias moves the threshold: vgs = V(tank) - V(vtune) from -3.3 to 3.3 V in 0.1 V steps and vbs = V(vdd) - V(vtune) at -0.3 V and from 0 to 3.6 V in 0.6 V steps, at L = 0.5, 1, 2 and 4.1 µm. The point at -0.3 V is there because the tuning sweep takes vtune to 3.3 V at the 3.0 V crossings, where the varactor's junctions to its well are 0.3 V forward. At each point an AC run at 100 MHz gives the gate admittance, and the table holds its series form: c, the series capacitance per µm² of gate, and r, the series resistance times the gate area (Ω µm²).
 
 With the tank at 1.55 V and a 4.1 µm finger, c is 2.76 fF/µm² at vtune 3.3 V and 0.63 fF/µm² at vtune 0 V, a ratio of 4.4 at tt and at ss_hot (build/tables from `make tables`). In strong inversion c is 2.88 fF/µm², 2 % under the oxide's 2.94 fF/µm² (tables-9.2). Note that the kit's model is quasi-static (acnqsmod and rgatemod are 0), so r holds only the strip and body resistance of the model, about 5.5 Ω per finger whatever its length, and not the resistance of the channel. The sizer must add the channel's part.
 

@@ -1,6 +1,6 @@
 package require tcltest 2.5
 
-foreach file {spec ngspice tables lookup design netlist confirm} {
+foreach file {spec ngspice tables lookup design passives netlist confirm} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] lib lubnis $file.tcl]
 }
 
@@ -585,6 +585,24 @@ namespace eval lubnis::test::confirm {
             [expr {[llength $rows] - 1 == [llength [lubnis::confirm::expected [lubnis::confirm::plan $committed {op zin}]]]}] \
             [lsort -unique [lmap row [lrange $rows 1 end] {lindex [split $row \t] 0}]]
     } -match glob -output {*tune.lneg_ratio*} -result [list 1 [join {condition figure value} \t] 1 tt]
+
+    test confirm-6.6 {a kit-law condition runs its own block with every body lengthened, and all gives the 25 conditions} -body {
+        set out [file join $output law]
+        lubnis::confirm::main [list --corners ff_cold,ff_cold_law --benches zin --out $out --jobs 2]
+        set decks {}
+        foreach name {ff_cold ff_cold_law} {
+            set channel [open [file join $out run $name deck.spice]]
+            dict set decks $name [read $channel]
+            close $channel
+        }
+        set conditions [lubnis::spec::conditions $root]
+        set lengthened [lubnis::netlist::block $committed [dict get $conditions ff_cold_law]]
+        list [string match "*[string trim $lengthened]*" [dict get $decks ff_cold_law]] \
+            [string match "*[string trim [lubnis::netlist::block $committed]]*" [dict get $decks ff_cold]] \
+            [expr {$lengthened ne [lubnis::netlist::block $committed]}] \
+            [catch {lubnis::confirm::main [list --corners nocondition --benches zin --out $out]} message] \
+            [string match "*no corner nocondition*ff_cold_high_law*" $message]
+    } -output {*} -match glob -result {1 1 1 1 1}
 
     foreach {key seconds} $timings {
         puts [outputChannel] [format "confirm: %s (%s) ran in %.1f s" [lindex $key 0] [join [dict keys [lindex $key 1]] ,] $seconds]

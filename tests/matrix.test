@@ -414,6 +414,55 @@ namespace eval lubnis::test::matrix {
         } -result {1 1}
     }
 
+    # TRANSFER
+    # Three nodes with a transconductor between them: the port entry of
+    # (G + j omega C)^-1 through the reduced state against csolve.
+    variable network_g {{1e-3 -2e-4 0.0} {5e-3 2e-3 -1e-3} {0.0 -1e-3 1.5e-3}}
+    variable network_c {{1e-12 0.0 0.0} {0.0 2e-12 -0.5e-12} {0.0 -0.5e-12 3e-12}}
+
+    proc direct {G C omega index} {
+        set rows [lmap g_row $G c_row $C {lmap g $g_row c $c_row {list $g [expr {$omega * $c}]}}]
+        set drive [lrepeat [llength $G] {0.0 0.0}]
+        lset drive $index {1.0 0.0}
+        lindex [lubnis::matrix::csolve $rows [list $drive]] 0 $index
+    }
+
+    test matrix-9.1 {a transfer entry equals the direct solve at 1 MHz, 100 MHz and 10 GHz, both ends} -body {
+        variable network_g
+        variable network_c
+        set results {}
+        foreach index {0 2} {
+            set transfer [lubnis::matrix::transfer $network_g $network_c $index]
+            foreach frequency {1e6 1e8 1e10} {
+                set omega [expr {2.0 * acos(-1) * $frequency}]
+                lappend results [near [list [lubnis::matrix::transfer_at $transfer $omega]] \
+                    [list [direct $network_g $network_c $omega $index]] 1e-10]
+            }
+        }
+        set results
+    } -result {1 1 1 1 1 1}
+
+    test matrix-9.2 {the direct solve's entry matches lubnis::matrix::entry} -body {
+        variable network_g
+        variable network_c
+        set omega [expr {2.0 * acos(-1) * 1e8}]
+        near [list [lubnis::matrix::entry $network_g $network_c $omega 1]] [list [direct $network_g $network_c $omega 1]] 1e-14
+    } -result 1
+
+    test matrix-9.3 {an entry at a node without capacitance fails the transfer} -body {
+        failure {lubnis::matrix::transfer {{1e-3 -1e-3} {-1e-3 2e-3}} {{0.0 0.0} {0.0 1e-12}} 0}
+    } -result {1 {variable 0 has no capacitance, so its entry has a direct part}}
+
+    test matrix-9.4 {the reflections of the reduction take the form's vectors back: A Q y = Q H y} -body {
+        set A {{4.0 1.0 -2.0 0.5} {1.0 -3.0 0.25 2.0} {0.5 2.0 1.0 -1.0} {3.0 -1.0 0.75 2.0}}
+        lassign [lubnis::matrix::reduction $A] H reflections
+        set y {1.0 -2.0 0.5 3.0}
+        set zero {0.0 0.0 0.0 0.0}
+        set left [lubnis::matrix::product $A [lindex [lubnis::matrix::unreduce $reflections $y $zero] 0]]
+        set right [lindex [lubnis::matrix::unreduce $reflections [lubnis::matrix::product $H $y] $zero] 0]
+        list [near $left $right 1e-12] [expr {abs([lindex $H 3 0]) + abs([lindex $H 3 1]) + abs([lindex $H 2 0])}]
+    } -result {1 0.0}
+
     cleanupTests
 }
 namespace delete lubnis::test::matrix

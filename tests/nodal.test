@@ -404,6 +404,113 @@ namespace eval lubnis::test::nodal {
             [lubnis::nodal::verdict {{-1e9 0} {1e-4 3e6} {1e-4 -3e6}}]
     } -result {stable stable unstable unstable undecided}
 
+    # JACOBIAN
+    # The table slopes of the channel current against differences of the
+    # current itself, for an NMOS, a PMOS, a swapped device and a diode.
+    proc slopes_against_differences {device voltages} {
+        variable root
+        set condition [dict get [lubnis::spec::conditions $root] tt]
+        set tables [lubnis::nodal::tables [file join $root build tables] tt $condition]
+        set slopes [lubnis::nodal::channel_slopes $tables $device $voltages]
+        set current [lubnis::nodal::channel $tables $device $voltages]
+        set found {}
+        foreach node [lsort -unique [dict get $device nodes]] {
+            if {$node in {vss vdd}} {
+                continue
+            }
+            set moved $voltages
+            dict set moved $node [expr {[dict get $voltages $node] + 1e-6}]
+            set difference [expr {([lubnis::nodal::channel $tables $device $moved] - $current) / 1e-6}]
+            set slope [expr {[dict exists $slopes $node] ? [dict get $slopes $node] : 0.0}]
+            lappend found [expr {abs($slope - $difference) <= 1e-4 * abs($difference) + 1e-12}]
+        }
+        return $found
+    }
+
+    test nodal-9.1 {channel slopes of an NMOS, a PMOS, a swapped NMOS and a diode match differences} -body {
+        set nmos {name xn kind nmos nodes {drain gate source vss} w 13.0 l 0.5}
+        set pmos {name xp kind pmos nodes {drain gate source vdd} w 33.0 l 0.5}
+        set diode {name xd kind nmos nodes {node node source vss} w 6.5 l 1.0}
+        list [slopes_against_differences $nmos {drain 1.713 gate 1.561 source 0.317 vss 0.0}] \
+            [slopes_against_differences $pmos {drain 1.513 gate 1.561 source 3.013 vdd 3.3}] \
+            [slopes_against_differences $nmos {drain 0.217 gate 1.561 source 0.613 vss 0.0}] \
+            [slopes_against_differences $diode {node 1.237 source 0.213 vss 0.0}]
+    } -result {{1 1 1} {1 1 1} {1 1 1} {1 1}}
+
+    # CONDITIONS
+    test nodal-10.1 {at a kit-law condition every resistor's conductance scales by about the inverse factor} -body {
+        set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+        set conditions [lubnis::spec::conditions $root]
+        set found {}
+        foreach name {ff_cold ff_cold_law} {
+            set condition [dict get $conditions $name]
+            set devices [lubnis::nodal::devices [lubnis::netlist::block $design $condition]]
+            set passives [lubnis::passives::parameters $condition]
+            foreach device $devices {
+                if {[dict get $device kind] eq "resistor"} {
+                    dict set found $name [dict get $device name] \
+                        [dict get [lubnis::passives::resistor $passives [dict get $device w] [dict get $device l]] r]
+                }
+            }
+        }
+        set factor [lubnis::passives::law [lubnis::passives::parameters [dict get $conditions ff_cold_law]]]
+        set ratios [lmap {name value} [dict get $found ff_cold_law] {
+            expr {$value / [dict get $found ff_cold $name] / $factor}
+        }]
+        list [near $factor 1.1622075 1e-9] [expr {[tcl::mathfunc::min {*}$ratios] > 0.98}] [expr {[tcl::mathfunc::max {*}$ratios] <= 1.0}]
+    } -result {near 1 1}
+
+    proc ac_files {name model simulated} {
+        variable output
+        set folder [file join $output ac_table $name]
+        file delete -force $folder
+        file mkdir [file join $folder tt]
+        set channel [open [file join $folder tt figures.tsv] w]
+        puts $channel "figure\tvalue"
+        dict for {figure value} $model {
+            puts $channel "$figure\t$value"
+        }
+        close $channel
+        set channel [open [file join $folder simulated.tsv] w]
+        puts $channel "condition\tfigure\tvalue"
+        dict for {figure value} $simulated {
+            puts $channel "tt\t$figure\t$value"
+        }
+        close $channel
+        return $folder
+    }
+
+    proc ac_misses {model simulated} {
+        variable root
+        set folder [ac_files misses $model $simulated]
+        set text [lubnis::nodal::ac_table $folder [file join $folder simulated.tsv] \
+            [dict create tt [dict get [lubnis::spec::conditions $root] tt]] \
+            [lubnis::spec::limits [file join $root signoff neg_inductor.limits.toml]]]
+        set line [lindex [split $text \n] 1]
+        string range $line [string last "  " $line]+2 end
+    }
+
+    variable ac_model {lneg_low_nh 250 lneg_high_nh 400 flat_dev_pct 14.9 q_min 3.01 ratio 1.51 idd_ma 5.9}
+    variable ac_simulated {zin.lneg_low_nh 250 zin.lneg_high_nh 400 zin.flat_dev_pct 15.1 zin.q_min 2.99 tune.lneg_ratio 1.49 supply.idd_ma 6.1}
+
+    test nodal-10.2 {the AC table names each row just past its limit on the side that misses it} -body {
+        variable ac_model
+        variable ac_simulated
+        set passing {zin.lneg_low_nh 250 zin.lneg_high_nh 400 zin.flat_dev_pct 14.9 zin.q_min 3.01 tune.lneg_ratio 1.51 supply.idd_ma 5.9}
+        list [ac_misses $ac_model $ac_simulated] [ac_misses $ac_model $passing]
+    } -result {{none; flat_dev_pct, q_min, ratio, idd_ma} {none; none}}
+
+    test nodal-10.3 {the AC table names a model-side miss and fails on a missing figure} -body {
+        variable ac_model
+        variable ac_simulated
+        set model [dict replace $ac_model q_min 2.99]
+        set simulated [dict replace $ac_simulated zin.flat_dev_pct 14.9 zin.q_min 3.01 tune.lneg_ratio 1.51 supply.idd_ma 5.9]
+        set line [ac_misses $model $simulated]
+        set folder [ac_files missing $ac_model [dict remove $ac_simulated zin.q_min]]
+        list $line [catch {lubnis::nodal::ac_table $folder [file join $folder simulated.tsv] \
+            [dict create tt {vdd 3.3 law flat}] {}} message] $message
+    } -result {{q_min; none} 1 {no zin.q_min in the simulated figures of tt}}
+
     # COMMITTED REPORT
     # The studied point's figures as the model gave them before it was made
     # fast (tests/cases/model_studied_CORNER.tsv, written by the command in

@@ -205,6 +205,62 @@ proc lubnis::lookup::weights {table point} {
     return $corners
 }
 
+# Slopes of a figure along the named axes, of the multilinear interpolation
+# inside the cell that holds the point. The corner values are reduced one
+# axis at a time, from the last, by interpolation or by difference. A point
+# on a grid line takes the slopes of the cell above it.
+proc lubnis::lookup::slopes {table figure point names} {
+    if {![dict exists $table data $figure]} {
+        error "[dict get $table path] has no figure $figure"
+    }
+    set flats {0}
+    set cells {}
+    foreach axis [dict get $table axes] stride [dict get $table strides] {
+        if {![dict exists $point $axis]} {
+            error "no $axis given for [dict get $table path]"
+        }
+        set x [dict get $point $axis]
+        if {![string is double -strict $x]} {
+            error "$axis is $x, not a number"
+        }
+        set grid [dict get $table grid $axis]
+        lassign [bracket $grid $x $axis] index fraction
+        if {[llength $grid] == 1} {
+            lappend cells [list $axis 0.0 0.0]
+            set flats [concat $flats $flats]
+            continue
+        }
+        set base [expr {$index * $stride}]
+        set next [expr {$base + $stride}]
+        set flats [concat [lmap flat $flats {expr {$flat + $base}}] [lmap flat $flats {expr {$flat + $next}}]]
+        lappend cells [list $axis $fraction [expr {[lindex $grid $index+1] - [lindex $grid $index]}]]
+    }
+    set stored [dict get $table data $figure]
+    set corners [lmap flat $flats {lindex $stored $flat}]
+    set found {}
+    foreach name $names {
+        if {$name ni [dict get $table axes]} {
+            error "[dict get $table path] has no axis $name"
+        }
+        set values $corners
+        foreach cell [lreverse $cells] {
+            lassign $cell axis fraction spacing
+            set half [expr {[llength $values] / 2}]
+            set low [lrange $values 0 $half-1]
+            set high [lrange $values $half end]
+            if {$axis ne $name} {
+                set values [lmap a $low b $high {expr {$a + $fraction * ($b - $a)}}]
+            } elseif {$spacing == 0.0} {
+                set values [lmap a $low {expr {0.0}}]
+            } else {
+                set values [lmap a $low b $high {expr {($b - $a) / $spacing}}]
+            }
+        }
+        lappend found [lindex $values 0]
+    }
+    return $found
+}
+
 proc lubnis::lookup::interpolate {stored corners} {
     set sum 0.0
     foreach {flat weight} $corners {

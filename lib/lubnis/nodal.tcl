@@ -174,10 +174,38 @@ proc lubnis::nodal::channel {tables device voltages} {
     expr {[dict get $point swapped] ? -$current : $current}
 }
 
+# Slope of the channel current with each node's voltage, from the table's
+# slopes in V_GS, V_DS and V_SB at the same point. A clamped V_GS or V_SB
+# has none.
+proc lubnis::nodal::channel_slopes {tables device voltages} {
+    set point [bias $device $voltages]
+    if {[catch {lubnis::lookup::slopes [dict get $tables [dict get $device kind]] id $point {vgs vds vsb}} found]} {
+        error "[dict get $device name]: $found"
+    }
+    lassign $found by_gate by_drain by_body
+    if {[dict get $point gate_source] <= 0.0} {
+        set by_gate 0.0
+    }
+    if {[dict get $point source_body] <= 0.0} {
+        set by_body 0.0
+    }
+    set scale [expr {[dict get $device w] * ([dict get $point swapped] ? -1.0 : 1.0)}]
+    lassign [dict get $device nodes] drain gate source body
+    if {[dict get $point swapped]} {
+        lassign [list $drain $source] source drain
+    }
+    set slopes [dict create]
+    foreach {node slope} [list $gate $by_gate $drain $by_drain $source [expr {$by_body - $by_gate - $by_drain}] \
+            $body [expr {-$by_body}]] {
+        dict set slopes $node [expr {([dict exists $slopes $node] ? [dict get $slopes $node] : 0.0) + $scale * $slope}]
+    }
+    return $slopes
+}
+
 # DC POINT
 # Kirchhoff's current law at every node but the rails, solved by Newton's
-# method. A transistor's part of the Jacobian is taken by differences, a
-# resistor's from the kit model's own slope.
+# method. A transistor's part of the Jacobian comes from the table's
+# slopes, a resistor's from the kit model's own slope.
 proc lubnis::nodal::branches {devices} {
     set found {}
     foreach device $devices {
@@ -226,7 +254,6 @@ proc lubnis::nodal::solve_dc {devices tables passives vdd vtune {start {}}} {
     }
     set branches [branches $devices]
     set count [llength $nodes]
-    set delta 1e-6
 
     for {set iteration 0} {$iteration < $newton_limit} {incr iteration} {
         set residual [lrepeat $count 0.0]
@@ -248,14 +275,7 @@ proc lubnis::nodal::solve_dc {devices tables passives vdd vtune {start {}}} {
                 set slopes [list $first [expr {1.0 / [dict get $figures r]}] $second [expr {-1.0 / [dict get $figures r]}]]
             } else {
                 set current [branch_current $tables $passives $device $voltages]
-                set slopes {}
-                foreach node $touched {
-                    if {[dict exists $index $node]} {
-                        set moved $voltages
-                        dict set moved $node [expr {[dict get $voltages $node] + $delta}]
-                        dict set slopes $node [expr {([branch_current $tables $passives $device $moved] - $current) / $delta}]
-                    }
-                }
+                set slopes [channel_slopes $tables $device $voltages]
             }
             foreach {node sign} [list $from 1.0 $to -1.0] {
                 if {[dict exists $index $node]} {

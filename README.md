@@ -4,7 +4,7 @@ lubnis is a Tcl tool for sizing, drawing and signing off a grounded negative ind
 
 The design point, design/neg_inductor.tcl, is the studied tank-hold form of the design notes: a cascoded inverter 1 whose tank is held by resistor legs to a reference, replica bias nets for both filters and cascode bias branches. It is kept there until the sizer writes that file. The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring, drawn at the first cut whose sizes the design point keeps under its inverter_pair entry until the cell is redrawn with the cascodes. The schematic and the layout read them from there.
 
-`lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). `lubnis model` and `lubnis stability` evaluate the paper's gyrator model and its stability with an antenna load, and `make paper-example` reproduces the paper's root loci (doc/paper_model.rst). `lubnis model --nodal` evaluates the design point on the nodal model of the ring (Z_in, tuning, poles, decay for a kick into every net, DC point), and `make confirmation` sets it beside ngspice on the same netlist (doc/model.rst). The sizer, the other cells and the block's benches are not built yet, and signoff/pending lists them.
+`lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). `lubnis model` and `lubnis stability` evaluate the paper's gyrator model and its stability with an antenna load, and `make paper-example` reproduces the paper's root loci (doc/paper_model.rst). `lubnis model --nodal` evaluates the design point on the nodal model of the ring (Z_in, tuning, poles, decay for a kick into every net, DC point) at any of the 25 conditions that the sizer will score (targets/conditions.toml: the three corners, the crossings and opposite passives, and each again with the kit's temperature law of res_xhigh_po), spread over worker processes. `make confirmation` and `make conditions` set it beside ngspice on the same netlist, and `make bench` times it against ngspice (doc/model.rst). The sizer, the other cells and the block's benches are not built yet, and signoff/pending lists them.
 
 | pin | direction | description |
 |---|---|---|
@@ -37,9 +37,11 @@ The tool is bin/lubnis.
 | `lubnis stability ... lpos=H rpos=OHM [--json]` | polynomial, roots, Routh verdict, the paper's simplified conditions and the exact boundaries in L_pos and R_pos |
 | `lubnis paper-example` | the paper's root loci and boundaries (`make paper-example`, `make paper-figure` rewrites doc/paper_example.svg) |
 | `lubnis grid` | Routh against pulse transients of the paper model (`make stability-grid`) |
-| `lubnis model --nodal [--corner C] [--vdd V] [--linear]` | the design point on the nodal model at one corner: \|L_neg\| at both vtune ends, R_neg, flatness, q_min, tuning ratio, current, poles, decay per net, DC point and saturation margins (`make model` at the three corners, `make model-crosscheck` hands the matrices to numpy) |
-| `lubnis confirm [--corners A,B] [--benches op,zin,pulse]` | the design point as a netlist of kit devices in ngspice: operating point, zin, tune points and the pulse test at every net |
-| `lubnis confirmation` | the model's figures beside the simulated ones (`make confirmation` runs all three) |
+| `lubnis model --nodal [--corner C] [--vdd V] [--linear] [--window NS] [--stop NS]` | the design point on the nodal model at one condition: \|L_neg\| at both vtune ends, R_neg, flatness, q_min, tuning ratio, current, poles, decay per net, DC point and saturation margins (`make model` at the three corners, `make model-crosscheck` hands the matrices to numpy); `--window` and `--stop` shorten the transient path |
+| `lubnis model --nodal --conditions A,B\|all [--jobs N]` | the same at many conditions on worker processes, a line a condition and the worst of each figure |
+| `lubnis confirm [--corners A,B\|all] [--benches op,zin,pulse]` | the design point as a netlist of kit devices in ngspice: operating point, zin, tune points and the pulse test at every net, at the corners or any of the 25 conditions |
+| `lubnis confirmation [--corners A,B\|all] [--rows all\|ac]` | the model's figures beside the simulated ones (`make confirmation` at the three corners, `make conditions` the AC and DC rows at all 25) |
+| `lubnis bench [--jobs N] [--repeats N]` | the model at the 25 conditions in one process and on workers against ngspice's op and zin, times and ratios (`make bench`) |
 
 The model uses R_neg = -1/(g_m^2 R_p). The paper's Eq. (3) prints -1/(g_m R_p), which has no unit of resistance.
 
@@ -64,8 +66,8 @@ numpy comes from PyPI when python3 lacks it (.ci/run installs it). CACE 2.13 com
 | folder | contents |
 |---|---|
 | bin/ | lubnis, the command |
-| lib/lubnis/ | the Tcl package: design points, corners, tables, lookups, kit passives, the paper model and its stability, the block netlist, the nodal model and the confirmation decks |
-| targets/ | table conditions of the crossings beyond the specification's corners |
+| lib/lubnis/ | the Tcl package: design points, corners and conditions, tables and their cache, lookups, kit passives and the resistor law, the paper model and its stability, the block netlist, the nodal model, its workers and benchmark, and the confirmation decks |
+| targets/ | the 22 conditions beyond the specification's corners (conditions.toml) and the table corners they add (crossings.toml) |
 | design/ | design points, written by the sizer once it exists |
 | xschem/ | schematics, symbols, xschemrc and the netlisting script |
 | layout/ | Magic Tcl scripts, one a cell |
