@@ -129,7 +129,7 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - With every res_xhigh_po body at the kit's temperature law, the studied point misses q_min (2.85) and flatness (18.9 %) at ff, 85 °C, 3.6 V with low passives, which signoff's temperature-flat bodies hide.
      - serious
      - The sizer scores 25 conditions, 12 of them with the law put in by lengthening each body, tables cover every process and temperature named, and the loader refuses a table of another one. The crossings run repeats the benches on the extracted netlist with lengthened bodies.
-     - Partly. targets/conditions.toml and lubnis::spec::conditions give the 25 conditions (law-5.1 to law-5.5), the five table corners cover them, and a table of another process or temperature fails (nodal-7.7). The law's factor is held against hand values at -40 and 85 °C for every passive corner (law-1.1) and against the older model set's own law in ngspice (law-4.1), and the lengthened body against the factor (law-3.1). `make conditions` reproduces the case in ngspice, q_min 2.853 and flatness 18.86 % at ff_hot_3v6_law, with the model beside it (doc/model.rst). The sizer and the crossings run on the extracted netlist are not built (lubnis:sizer, lubnis:crossings), and signoff/pending holds the tool row neg_inductor:law.
+     - Partly. targets/conditions.toml and lubnis::spec::conditions give the 25 conditions (law-5.1 to law-5.5), the five table corners cover them, and a table of another process or temperature fails (nodal-7.7). The law's factor is held against hand values at -40 and 85 °C for every passive corner (law-1.1) and against the older model set's own law in ngspice (law-4.1), and the lengthened body against the factor (law-3.1). `make conditions` reproduces the case in ngspice, q_min 2.853 and flatness 18.86 % at ff_hot_3v6_law, with the model beside it (doc/model.rst). The sizer and the crossings run on the extracted netlist are not built (lubnis:sizer, lubnis:crossings), and signoff/pending holds the tool row on neg_inductor:spec:* for the law.
    * - R21
      - The transient path costs 260 to 294 core-s a condition, each group of nets with its own reference, and `size --check` with transients would take about 52 minutes on two cores.
      - serious

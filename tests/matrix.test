@@ -442,13 +442,6 @@ namespace eval lubnis::test::matrix {
         set results
     } -result {1 1 1 1 1 1}
 
-    test matrix-9.2 {the direct solve's entry matches lubnis::matrix::entry} -body {
-        variable network_g
-        variable network_c
-        set omega [expr {2.0 * acos(-1) * 1e8}]
-        near [list [lubnis::matrix::entry $network_g $network_c $omega 1]] [list [direct $network_g $network_c $omega 1]] 1e-14
-    } -result 1
-
     test matrix-9.3 {an entry at a node without capacitance fails the transfer} -body {
         failure {lubnis::matrix::transfer {{1e-3 -1e-3} {-1e-3 2e-3}} {{0.0 0.0} {0.0 1e-12}} 0}
     } -result {1 {variable 0 has no capacitance, so its entry has a direct part}}

@@ -248,10 +248,11 @@ namespace eval lubnis::test::nodal {
     test nodal-3.7 {the transient path runs the pulse test of the design point's netlist} -body {
         set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
         set condition [dict merge [dict get [lubnis::spec::corners [file join $root signoff neg_inductor.limits.toml]] tt] {vdd 3.3}]
+        file delete -force [file join $output transient]
         set found [lubnis::nodal::transient $design $condition [file join $output transient] 2 {} {{3.3 gate2}}]
         set decay [dict get $found {3.3 gate2}]
         list [dict keys $found] [expr {$decay > 1 && $decay < 100}] \
-            [file exists [file join $output transient run vtune3p3_0 run.log]]
+            [file exists [file join $output transient run vtune3p3 run.log]]
     } -result {{{3.3 gate2}} 1 1}
 
     # WORST CONDITION

@@ -307,11 +307,11 @@ proc lubnis::confirm::pulse_control {benches} {
     set shape "[spice $delay] [spice $edge] [spice $edge] [spice $flat]"
 
     set lines [list {} "* PULSE RESULTS" "setplot const" \
-        "let pulse_decay = 0*vector([expr {[llength $pulse_ends] * [llength $nets]}])" "let stopped = 0"]
+        "let pulse_decay = 0*vector([expr {[llength $pulse_ends] * [llength $nets]}])"]
     set index 0
     foreach vtune $pulse_ends {
         set end [label $vtune]
-        lappend lines {} "* ANTENNA AT VTUNE $vtune" "setplot const" "let const.stopped = 0" \
+        lappend lines {} "* ANTENNA AT VTUNE $vtune" "setplot const" "let stopped = 0" \
             "alter vtune dc = $vtune" "alter rantenna = $open" \
             "ac lin 1 [spice $frequency] [spice $frequency]" {*}[impedance] \
             [echo pulse.$end.lneg_nh lneg_nh] [echo pulse.$end.rneg_ohm rneg_ohm] \

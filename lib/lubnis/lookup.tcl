@@ -171,6 +171,17 @@ proc lubnis::lookup::value {table figure point} {
     interpolate [dict get $table data $figure] [weights $table $point]
 }
 
+proc lubnis::lookup::coordinate {table point axis} {
+    if {![dict exists $point $axis]} {
+        error "no $axis given for [dict get $table path]"
+    }
+    set x [dict get $point $axis]
+    if {![string is double -strict $x]} {
+        error "$axis is $x, not a number"
+    }
+    return $x
+}
+
 # Flat index and weight of every grid corner around a point that carries
 # a weight, found once for all the figures read there. The corners and the
 # products come in the same order for every figure, so each sum is rounded
@@ -178,13 +189,7 @@ proc lubnis::lookup::value {table figure point} {
 proc lubnis::lookup::weights {table point} {
     set corners {0 1.0}
     foreach axis [dict get $table axes] stride [dict get $table strides] {
-        if {![dict exists $point $axis]} {
-            error "no $axis given for [dict get $table path]"
-        }
-        set x [dict get $point $axis]
-        if {![string is double -strict $x]} {
-            error "$axis is $x, not a number"
-        }
+        set x [coordinate $table $point $axis]
         lassign [bracket [dict get $table grid $axis] $x $axis] index fraction
         set low [expr {1.0 - $fraction}]
         set base [expr {$index * $stride}]
@@ -216,13 +221,7 @@ proc lubnis::lookup::slopes {table figure point names} {
     set flats {0}
     set cells {}
     foreach axis [dict get $table axes] stride [dict get $table strides] {
-        if {![dict exists $point $axis]} {
-            error "no $axis given for [dict get $table path]"
-        }
-        set x [dict get $point $axis]
-        if {![string is double -strict $x]} {
-            error "$axis is $x, not a number"
-        }
+        set x [coordinate $table $point $axis]
         set grid [dict get $table grid $axis]
         lassign [bracket $grid $x $axis] index fraction
         if {[llength $grid] == 1} {

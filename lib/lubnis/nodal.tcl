@@ -214,7 +214,7 @@ proc lubnis::nodal::branches {devices} {
             if {[dict get $device kind] eq "resistor"} {
                 lassign [dict get $device nodes] from to
             }
-            lappend found [list $device $from $to [lsort -unique [dict get $device nodes]]]
+            lappend found [list $device $from $to]
         }
     }
     return $found
@@ -264,7 +264,7 @@ proc lubnis::nodal::solve_dc {devices tables passives vdd vtune {start {}}} {
             lset jacobian $row $row $gmin
         }
         foreach branch $branches {
-            lassign $branch device from to touched
+            lassign $branch device from to
             if {[dict get $device kind] eq "resistor"} {
                 # slope from the kit model, its substrate term left out of the Jacobian
                 lassign [dict get $device nodes] first second body
@@ -499,7 +499,14 @@ proc lubnis::nodal::matrices {elements} {
 # IMPEDANCE
 proc lubnis::nodal::impedance {system node frequency} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
-    lubnis::matrix::entry [dict get $system g] [dict get $system c] $omega [dict get $system index $node]
+    set rows {}
+    foreach g_row [dict get $system g] c_row [dict get $system c] {
+        lappend rows [lmap gv $g_row cv $c_row {list $gv [expr {$omega * $cv}]}]
+    }
+    set port [dict get $system index $node]
+    set drive [lrepeat [llength $rows] {0.0 0.0}]
+    lset drive $port {1.0 0.0}
+    lindex [lubnis::matrix::csolve $rows [list $drive]] 0 $port
 }
 
 proc lubnis::nodal::frequencies {} {

@@ -13,15 +13,20 @@ proc lubnis::spec::corners {path} {
     return $corners
 }
 
-# Corner tables as corners returns them, each with the line it starts on.
-proc lubnis::spec::entries {path} {
-    variable keys
+proc lubnis::spec::lines {path} {
     if {![file readable $path]} {
         error "no limits file at $path"
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
+    return $lines
+}
+
+# Corner tables as corners returns them, each with the line it starts on.
+proc lubnis::spec::entries {path} {
+    variable keys
+    set lines [lines $path]
 
     set corners [dict create]
     set current {}
@@ -144,12 +149,7 @@ proc lubnis::spec::conditions {root {path {}}} {
 # Binding limits of a limits file: figure -> {min|max value}, from the
 # [[spec]] tables that are not stretch rows and carry a single bound.
 proc lubnis::spec::limits {path} {
-    if {![file readable $path]} {
-        error "no limits file at $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines $path]
     set rows {}
     set current {}
     set number 0
