@@ -453,22 +453,27 @@ proc lubnis::matrix::reduction {H} {
     list $H $reflections
 }
 
+# One reflection of reduction applied to a vector.
+proc lubnis::matrix::reflect {reflection x} {
+    lassign $reflection top v beta
+    set end [expr {$top + [llength $v] - 1}]
+    set slice [lrange $x $top $end]
+    set sum 0.0
+    foreach a $v b $slice {
+        set sum [expr {$sum + $a * $b}]
+    }
+    if {$sum == 0.0} {
+        return $x
+    }
+    set factor [expr {$beta * $sum}]
+    lreplace $x $top $end {*}[lmap b $slice a $v {expr {$b - $factor * $a}}]
+}
+
 # Q x for the reflections of reduction, on real and imaginary parts alike.
 proc lubnis::matrix::unreduce {reflections real imaginary} {
     foreach reflection [lreverse $reflections] {
-        lassign $reflection top v beta
-        set end [expr {$top + [llength $v] - 1}]
-        foreach part {real imaginary} {
-            set slice [lrange [set $part] $top $end]
-            set sum 0.0
-            foreach a $v b $slice {
-                set sum [expr {$sum + $a * $b}]
-            }
-            if {$sum != 0.0} {
-                set factor [expr {$beta * $sum}]
-                set $part [lreplace [set $part] $top $end {*}[lmap b $slice a $v {expr {$b - $factor * $a}}]]
-            }
-        }
+        set real [reflect $reflection $real]
+        set imaginary [reflect $reflection $imaginary]
     }
     list $real $imaginary
 }
@@ -627,17 +632,8 @@ proc lubnis::matrix::transfer {G C index} {
     set c [lmap value $unit scale $scales {expr {$value * $scale}}]
     lassign [reduction $balanced] H reflections
     foreach reflection $reflections {
-        lassign $reflection top v beta
-        set end [expr {$top + [llength $v] - 1}]
-        foreach name {b c} {
-            set slice [lrange [set $name] $top $end]
-            set sum 0.0
-            foreach a $v x $slice {
-                set sum [expr {$sum + $a * $x}]
-            }
-            set factor [expr {$beta * $sum}]
-            set $name [lreplace [set $name] $top $end {*}[lmap x $slice a $v {expr {$x - $factor * $a}}]]
-        }
+        set b [reflect $reflection $b]
+        set c [reflect $reflection $c]
     }
     dict create H $H b $b c $c scale [largest $balanced]
 }

@@ -13,25 +13,21 @@ proc lubnis::spec::corners {path} {
     return $corners
 }
 
-proc lubnis::spec::lines {path} {
+# The [[KIND]] tables of a file in order, each as the line it starts on,
+# its values and the line of each value. A line in them that is not a
+# plain key = value fails.
+proc lubnis::spec::tables {path kind} {
     if {![file readable $path]} {
         error "no limits file at $path"
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
-    return $lines
-}
 
-# Corner tables as corners returns them, each with the line it starts on.
-proc lubnis::spec::entries {path} {
-    variable keys
-    set lines [lines $path]
-
-    set corners [dict create]
+    set found {}
     set current {}
     set number 0
-    foreach line $lines {
+    foreach line [concat $lines {{[[end]]}}] {
         incr number
         set line [string trim $line]
         if {$line eq {} || [string index $line 0] eq "#"} {
@@ -39,27 +35,38 @@ proc lubnis::spec::entries {path} {
         }
         if {[string index $line 0] eq "\["} {
             if {$current ne {}} {
-                set corners [add $corners $current $path]
+                lappend found $current
             }
-            set current [expr {$line eq {[[corner]]} ? [dict create line $number lines {}] : {}}]
+            set current [expr {$line eq "\[\[$kind\]\]" ? [dict create line $number values {} lines {}] : {}}]
             continue
         }
         if {$current eq {}} {
             continue
         }
         if {[regexp {^(\w+)\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> key value]
-                || [regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*(#.*)?$} $line -> key value]} {
-            if {$key ni $keys} {
-                error "$path:$number: unknown corner key $key (known: [join $keys {, }])"
-            }
-            dict set current $key $value
+                || [regexp {^(\w+)\s*=\s*([-+0-9.eE]+|true|false)\s*(#.*)?$} $line -> key value]} {
+            dict set current values $key $value
             dict set current lines $key $number
         } else {
-            error "$path:$number: cannot read corner line: $line"
+            error "$path:$number: cannot read $kind line: $line"
         }
     }
-    if {$current ne {}} {
-        set corners [add $corners $current $path]
+    return $found
+}
+
+# Corner tables as corners returns them, each with the line it starts on.
+proc lubnis::spec::entries {path} {
+    variable keys
+    set corners [dict create]
+    foreach table [tables $path corner] {
+        dict for {key line} [dict get $table lines] {
+            if {$key ni $keys} {
+                error "$path:$line: unknown corner key $key (known: [join $keys {, }])"
+            }
+        }
+        set corner [dict merge [dict get $table values] \
+            [dict create line [dict get $table line] lines [dict get $table lines]]]
+        set corners [add $corners $corner $path]
     }
     if {[dict size $corners] == 0} {
         error "$path has no \[\[corner\]\] table"
@@ -149,33 +156,9 @@ proc lubnis::spec::conditions {root {path {}}} {
 # Binding limits of a limits file: figure -> {min|max value}, from the
 # [[spec]] tables that are not stretch rows and carry a single bound.
 proc lubnis::spec::limits {path} {
-    set lines [lines $path]
-    set rows {}
-    set current {}
-    set number 0
-    foreach line [concat $lines {{[[end]]}}] {
-        incr number
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[string index $line 0] eq "\["} {
-            if {$current ne {}} {
-                lappend rows $current
-            }
-            set current [expr {$line eq {[[spec]]} ? [dict create line $number] : {}}]
-            continue
-        }
-        if {$current eq {}} {
-            continue
-        }
-        if {[regexp {^(\w+)\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> key value]
-                || [regexp {^(\w+)\s*=\s*([-+0-9.eE]+|true|false)\s*(#.*)?$} $line -> key value]} {
-            dict set current $key $value
-        } else {
-            error "$path:$number: cannot read spec line: $line"
-        }
-    }
+    set rows [lmap table [tables $path spec] {
+        dict merge [dict get $table values] [dict create line [dict get $table line]]
+    }]
     set found [dict create]
     foreach row $rows {
         if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
