@@ -11,7 +11,6 @@ proc lubnis::bench::run {root design conditions tables jobs repeats out} {
     dict set times reference_first [reference]
 
     # TABLES
-    set corners [lsort -unique [lmap {name condition} $conditions {dict get $condition tables}]]
     set first [dict create]
     dict for {name condition} $conditions {
         if {![dict exists $first [dict get $condition tables]]} {
@@ -70,7 +69,7 @@ proc lubnis::bench::run {root design conditions tables jobs repeats out} {
     }
     dict set times reference_last [reference]
 
-    report $times $split [llength $corners] $jobs $repeats
+    report $times $split [dict size $first] $jobs $repeats
 }
 
 # The least time of a script over the repeats, into the key of a dict.

@@ -1183,10 +1183,7 @@ proc lubnis::nodal::main {root arguments} {
         if {![dict exists $known $corner]} {
             error "no corner $corner (corners: [join [dict keys $known] {, }])"
         }
-        set condition [dict merge {vdd 3.3 law flat} [dict get $known $corner]]
-        if {![dict exists $condition tables]} {
-            dict set condition tables $corner
-        }
+        set condition [dict merge {vdd 3.3} [dict get $known $corner]]
         set name $corner
         if {[dict get $options --vdd] ne {}} {
             set vdd [dict get $options --vdd]
@@ -1264,10 +1261,15 @@ proc lubnis::nodal::write {result name out generator} {
 proc lubnis::nodal::summary {results} {
     set lines [list [format "%-16s %5s %4s %8s %8s %8s %8s %8s %8s %7s %9s" \
         condition vdd law low_nh high_nh flat_pct q_min ratio idd_ma decay_ns worst_net]]
+    # A decay left open at any condition leaves the worst decay open.
     set figures [dict create]
+    set open 0
     dict for {name result} $results {
         set condition [dict get $result condition]
         set decay [dict get $result decay_ns]
+        if {$decay eq {}} {
+            set open 1
+        }
         lappend lines [format "%-16s %5.2f %4s %8.4g %8.4g %8.4g %8.4g %8.4g %8.4g %7s %9s" $name \
             [dict get $condition vdd] [dict get $condition law] [dict get $result lneg_low_nh] \
             [dict get $result lneg_high_nh] [dict get $result flat_dev_pct] [dict get $result q_min] \
@@ -1275,13 +1277,6 @@ proc lubnis::nodal::summary {results} {
             [expr {$decay eq {} ? "not run" : [format %.4g $decay]}] [join [dict get $result worst_net] @]]
         dict set figures $name [dict create ratio [dict get $result ratio] flat_dev_pct [dict get $result flat_dev_pct] \
             q_min [dict get $result q_min] idd_ma [dict get $result idd_ma] decay_ns [expr {$decay eq {} ? 0.0 : $decay}]]
-    }
-    # A decay left open at any condition leaves the worst decay open.
-    set open 0
-    dict for {name result} $results {
-        if {[dict get $result decay_ns] eq {}} {
-            set open 1
-        }
     }
     lappend lines {} "worst"
     dict for {figure entry} [worst $figures] {
@@ -1458,10 +1453,11 @@ proc lubnis::nodal::ac_table {model_folder simulated_path conditions limits} {
         set model_misses {}
         set simulated_misses {}
         foreach {model_name simulated_name} $rows {
-            foreach side {predicted measured} {
-                if {![dict exists [set $side] [expr {$side eq "predicted" ? $model_name : $simulated_name}]]} {
-                    error "no [expr {$side eq "predicted" ? "$model_name in the model's" : "$simulated_name in the simulated"}] figures of $name"
-                }
+            if {![dict exists $predicted $model_name]} {
+                error "no $model_name in the model's figures of $name"
+            }
+            if {![dict exists $measured $simulated_name]} {
+                error "no $simulated_name in the simulated figures of $name"
             }
             set model [dict get $predicted $model_name]
             set value [dict get $measured $simulated_name]
