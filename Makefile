@@ -7,7 +7,7 @@ CORNERS = tt ff_cold ss_hot ss_cold
 SPECS = signoff/neg_inductor.limits.toml,targets/crossings.toml
 TABLES = $(foreach corner,$(CORNERS),$(foreach device,nfet_g5v0d10v5 pfet_g5v0d10v5 varactor,build/tables/$(device)_$(corner).tsv))
 
-.PHONY: all tables reduced-tables paper-example paper-figure stability-grid crosscheck model model-crosscheck confirmation conditions bench schematic layout signoff unit test clean
+.PHONY: all tables reduced-tables paper-example paper-figure stability-grid crosscheck model model-crosscheck confirmation conditions bench size size-check size-confirm mismatch mismatch-kept schematic layout signoff unit test clean
 
 all: signoff
 
@@ -74,6 +74,31 @@ conditions: $(TABLES)
 # Model against ngspice on the design point at every condition; not a test.
 bench: $(TABLES)
 	bin/lubnis bench --out build/bench | tee build/bench.txt
+
+# SIZER
+# make size searches both forms and rewrites the design point; CI runs only
+# the check of the committed point.
+MISMATCH_CONDITIONS = tt,ff_cold,ff_cold_3v6,ss_cold_3v6
+KEPT_SEEDS = $(shell sed -n 's/^mismatch_seeds = "\(.*\)"/\1/p' signoff/neg_inductor.toml | tr ' ' ',')
+
+size: $(TABLES)
+	bin/lubnis size
+
+size-check: $(TABLES)
+	bin/lubnis size --check --out build/size-check
+
+# The design point in ngspice beside the model, without and with the
+# layout allowance; the table goes into doc/sizing.rst.
+size-confirm: $(TABLES)
+	bin/lubnis size-confirm --out build/size-confirm
+
+# The 200-sample mismatch run of the design point; doc/sizing.rst.
+mismatch:
+	bin/lubnis mismatch --corners $(MISMATCH_CONDITIONS) --seeds 1-200 --benches op,zin --out build/mismatch
+
+# The kept seeds of signoff/neg_inductor.toml at the same conditions.
+mismatch-kept:
+	bin/lubnis mismatch --corners $(MISMATCH_CONDITIONS) --seeds $(KEPT_SEEDS) --benches op,zin --out build/mismatch-kept
 
 # SCHEMATIC
 schematic: build/xschem/inverter_pair.spice

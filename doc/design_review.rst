@@ -29,7 +29,7 @@ Findings of the first review
      - The first cut gives a tuning ratio of 1.47 at tt, 16 % flatness at tt, 22 % at ss_hot and q_min 2.8 at ff_cold. No symmetric plain-inverter point passed all three rows at all three corners.
      - serious
      - The sizer searches each inverter's width and the varactor share, prints worst-corner margins and fails on a negative one. The g_m lever and then a cascoded inverter 1 follow if no point closes.
-     - Not built (step 4, lubnis:sizer).
+     - `lubnis size` on the default targets prints the margin of every binding row at every one of the 25 conditions and eight mismatch cases for the best point of each form, with the mechanism of the worst (doc/sizing.rst). On the design point ngspice misses flatness at ss, 85 °C, 3.0 V with the allowance (15.67 %), and the sizer exits non-zero naming it. A target of a tuning ratio of 10 exits non-zero, names the row and the condition, and the design point it writes says so in its first line (size-7.2).
    * - R4
      - With inverter 1's NMOS at a third of its width the block is dead but linear, so large_signal passes (0.2 % against 10 %), and the trapezoidal large bench aborts.
      - serious
@@ -54,7 +54,7 @@ Findings of the first review
      - Q at 100 MHz is ill-conditioned (Re Z_in crosses zero there), so 25 fF of wiring moves it by 22 %, and the sizer's current was predicted at 1.65 V instead of the 1.553 V trip point.
      - serious
      - Compare |L_neg| at both ends, q_min and the supply current, predicted at the solved DC point.
-     - Not built (step 8, lubnis:model-agreement).
+     - Partly. The design point stores the model's |L_neg| at both ends, q_min, flatness, the tuning ratio, decay and the current at the solved DC point for every case, and `lubnis size-confirm` sets them beside ngspice on the same netlist at all 25 conditions (doc/sizing.rst). No Q at 100 MHz is predicted or compared. The check on the extracted netlist is not built (step 8, lubnis:model-agreement).
    * - R9
      - With a filter resistor removed the gate has no DC path, and the rows fail only because of where ngspice's fallback ramp stopped.
      - moderate
@@ -79,7 +79,7 @@ Findings of the first review
 Findings of the later rounds
 ----------------------------
 
-The second round of the design review worked cases on a stand-in of the cascoded form with a tank servo, and the third on the netlist of the tank-hold form. Their cases are in the design review of the negative-inductor plan (its second and third rounds), and the project holds them as follows.
+The second round of the design review worked cases on a stand-in of the cascoded form with a tank servo, the third on the netlist of the tank-hold form, the fourth on the resistor temperature law and the model's speed, and the fifth on the skewed reference and the layout allowance. Their cases are in the design review of the negative-inductor plan (its second to fifth rounds, and R23 and R24 found by runs between them), and the project holds them as follows.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - A 200-point sizer search takes 45 to 170 minutes on two cores.
      - serious
      - The design point is committed as a generated source, and CI runs `lubnis size --check` on it.
-     - Not built (lubnis:sizer).
+     - design/neg_inductor.tcl is written by `lubnis size` and says so. CI's stage size runs `lubnis size --check`, the committed point at all 33 cases on the linear model (17 s on two cores), and fails on a figure past its tolerance or a met margin turned negative (size-6.1 to size-6.4, and size-7.1 with a stored prediction edited 0.25 % off against a 0.2 % tolerance). The search itself took 1658 s for 1033 candidates on eight jobs (doc/sizing.rst) and stays out of CI.
    * - R15
      - The NMOS cascode sits at V_SB = 0.84 V, where tables without a V_SB axis misplace source_n1 by more than its 0.1 to 0.2 V margin.
      - moderate
@@ -119,7 +119,7 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - Over 200 mismatch samples the tank sits 174 mV sigma from bref, and the worst sample gives a tuning ratio of 1.464, while the first 30 seeds pass.
      - serious
      - Keep the tank's DC spread off the varactor or cut inverter 1's offset, and keep the worst seeds as fixed cases.
-     - Not built (lubnis:sizer, lubnis:mc). The varactor table has a well-bias axis, so the sizer can see how the varactor's bias moves its capacitance.
+     - Partly. The sizer holds the tuning ratio, flatness, q_min and the cascodes with tank and port moved by 3.5 sigma at tt, at ff, -40 °C (3.3 and 3.6 V) and at ss, -40 °C, 3.6 V, the spread from the model scaled to a 30-sample ngspice run (doc/sizing.rst). The 200-sample ngspice run of the design point at those four conditions (`make mismatch`) misses no binding row in any sample (least ratio 1.852 at ss, -40 °C, 3.6 V, seed 173; least q_min 3.494 at ff, -40 °C, 3.6 V, seed 16). The worst seeds and seeds 6, 16, 66, 145 and 175 are kept as mismatch_seeds in signoff/neg_inductor.toml, and CI's stage mismatch runs them on the design point. Monte Carlo of the drawn block is not built (lubnis:mc).
    * - R19
      - Pulse and Monte Carlo runs overrun the two-core budget.
      - serious
@@ -129,17 +129,43 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - With every res_xhigh_po body at the kit's temperature law, the studied point misses q_min (2.85) and flatness (18.9 %) at ff, 85 °C, 3.6 V with low passives, which signoff's temperature-flat bodies hide.
      - serious
      - The sizer scores 25 conditions, 12 of them with the law put in by lengthening each body, tables cover every process and temperature named, and the loader refuses a table of another one. The crossings run repeats the benches on the extracted netlist with lengthened bodies.
-     - Partly. targets/conditions.toml and lubnis::spec::conditions give the 25 conditions (law-5.1 to law-5.5), the five table corners cover them, and a table of another process or temperature fails (nodal-7.7). The law's factor is held against hand values at -40 and 85 °C for every passive corner (law-1.1) and against the older model set's own law in ngspice (law-4.1), and the lengthened body against the factor (law-3.1). `make conditions` reproduces the case in ngspice, q_min 2.853 and flatness 18.86 % at ff_hot_3v6_law, with the model beside it (doc/model.rst). The sizer and the crossings run on the extracted netlist are not built (lubnis:sizer, lubnis:crossings), and signoff/pending holds the tool row on neg_inductor:spec:* for the law.
+     - Partly. targets/conditions.toml and lubnis::spec::conditions give the 25 conditions (law-5.1 to law-5.5), the five table corners cover them, and a table of another process or temperature fails (nodal-7.7). The law's factor is held against hand values at -40 and 85 °C for every passive corner (law-1.1) and against the older model set's own law in ngspice (law-4.1), and the lengthened body against the factor (law-3.1). `make conditions` reproduces the case in ngspice, q_min 2.853 and flatness 18.86 % at ff_hot_3v6_law, with the model beside it (doc/model.rst). The sizer scores all 25 conditions and exits non-zero on a miss at any of them; at the design point ff_hot_3v6_law gives q_min 3.37 and flatness 12.64 % with the allowance in ngspice (doc/sizing.rst, and `lubnis size-confirm` in ngspice). The crossings run on the extracted netlist is not built (lubnis:crossings), and signoff/pending holds the tool row on neg_inductor:spec:* for the law.
    * - R21
      - The transient path costs 260 to 294 core-s a condition, each group of nets with its own reference, and `size --check` with transients would take about 52 minutes on two cores.
      - serious
      - Transients only on finalists, one reference a condition and vtune end, an end time of 250 ns, a stop at the first failing net, and `size --check` on the linear figures.
-     - Partly. The transient path now runs one process a vtune end with one shared reference, takes `--window` (250 ns for the sizer) and `--stop` (confirm-4.4 to confirm-4.7, nodal-3.8), and costs about 27 core-s at tt with a 250 ns window. Conditions run on workers with results equal to the serial run's (workers-1.1). The sizer and `size --check` are not built (lubnis:sizer).
+     - Partly. The transient path now runs one process a vtune end with one shared reference, takes `--window` (250 ns for the sizer) and `--stop` (confirm-4.4 to confirm-4.7, nodal-3.8), and costs about 27 core-s at tt with a 250 ns window. Conditions run on workers with results equal to the serial run's (workers-1.1). The sizer runs transients only on its finalist and on the repair moves at the conditions where the finalist misses, with a 250 ns window and a stop at 200 ns (doc/sizing.rst gives their count and time), and `size --check` compares the linear figures alone.
    * - R22
      - Decay by the modes' envelope moves the figures by 0.5 to 2.5 times in both directions.
      - serious
      - Decay stays the exact sum of modes, the envelope only bounds where stepping may stop, and the last crossing is bisected between the last two samples.
      - Every figure of the studied point at tt, ff_cold and ss_hot, linear decays of every net included, stays within 1e-6 of the report from before the change (nodal-8, tests/cases/model_studied_CORNER.tsv, worst 2.1e-7). The crossing is bisected to 1e-6 ns, and nodal-2.10 to nodal-2.12 hold crossings just before and after a sample, two modes in either order and a tail past the window.
+
+   * - R23
+     - Over 200 seeds at ss, -40 °C, 3.6 V the studied point misses the tuning ratio in 48 samples (least 1.092) and the seventh study's point in 7, because the tank rests near 1.7 V and the varactor is only just inverted at vtune 3.3 V.
+     - serious
+     - A skewed reference puts bref and the tank lower, bref's skew is a sizer variable, mismatch at ss, -40 °C, 3.6 V joins the sizer's checks, and the worst seeds are kept.
+     - The reference's NMOS and PMOS widths are separate variables of the search. The sizer's cases ss_cold_3v6_tank_high_port_low and _high move the tank 3.5 sigma high at vtune 3.3 V there and judge the tuning ratio (1.507 at the design point). The 200-sample run at ss_cold_3v6 gives no miss (least 1.852, seed 173), and seed 145 is kept.
+   * - R24
+     - 15 fF on each of port and gate1 takes flatness at ss, 85 °C, 3.0 V from 11.3 % to 13.4 %, 25 fF to 14.7 %, and a MIM bottom plate brings about 14 fF to its net.
+     - serious
+     - Every binding row is held with a layout allowance on every net: each MIM bottom plate on its net and 10 fF of wiring.
+     - Every case of the sizer carries the allowance (lib/lubnis/size.tcl, size-4.1 to size-4.5), the plate from the kit generator's metal3 and the Magic tech file's capacitance (rules-2.1 against a hand calculation, rules-2.2 against Magic's extraction). `lubnis size-confirm` runs the design point in ngspice without and with the allowance as capacitors (doc/sizing.rst: 2.95 points of flatness at ss, 85 °C, 3.0 V, which takes it to 15.67 %, a miss that stays on neg_inductor:spec:flatness). The extracted capacitances against the allowance belong to the layout (lubnis:layout).
+   * - R25
+     - With the tank lower, four of 200 samples at ff_cold put inverter 1's NMOS cascode in triode and q_min falls to 2.62.
+     - serious
+     - The sizer holds the NMOS cascode in saturation with the tank 3.5 sigma low at vtune 0 at ff, and mismatch is judged at ff_cold and ff, -40 °C, 3.6 V as well.
+     - The cascode row (V_DS - V_DSAT of both cascodes at least 0) is judged at every case, and the four ff cases move the tank 3.5 sigma low at vtune 0 (cascode margin 0.122 V and q_min 3.015 at ff_cold with the tank 542 mV low). The 200-sample runs at ff_cold and ff_cold_3v6 give no miss (least q_min 3.554 and 3.494, seed 16), and seeds 6, 16, 66 and 175 are kept.
+   * - R26
+     - Inverter 1's input at 0.8 times with inverter 2 at 1.25 times takes flatness at ss, 85 °C, 3.0 V from 13.84 % to 14.49 % with the allowance, the wrong way.
+     - serious
+     - The sizer ranks the port levers by their simulated effect with the allowance in place.
+     - `lubnis size` moves every variable one step each way at the case of the worst flatness of the chosen point, with the allowance, and prints them ranked by the flatness they give (doc/sizing.rst: inverter 2 at 0.5 µm -1.4 points, a longer inverter 1 +2.8 points).
+   * - R27
+     - replica_source_n1 decays in 48.6 ns at ff_cold; 15 fF more on each bias net gives 150.1 ns, because the last crossing changes lobe.
+     - serious
+     - The allowance covers every pulsed net, and decay is the worse of two allowance levels.
+     - Decay in the search and in the finalist's transients is the worse of the first level (plates and 10 fF) and the second (15 fF more on every pulsed net). The finalist missed only at the second level (bias1 past 250 ns at ss, 85 °C, 3.0 V), and one repair move closed it (doc/sizing.rst).
 
 Cases of the second reading
 ---------------------------
@@ -175,3 +201,7 @@ The design point now holds the studied tank-hold point with its form named, and 
 ngspice turns the kit's res_xhigh_po body into a behavioural source and drops its temperature coefficients, so in every simulation at a flat condition the body resistance does not move with temperature (doc/model.rst). The studies' reading of degeneration, in which the resistor's -2.5e-3/K nearly cancels the corners' spread of g_m, cannot be seen in signoff's simulations. The model and lubnis confirm put the law back at the 12 kit-law conditions by lengthening each body (R20).
 
 The schematic gives each transistor its total width and finger count, and every simulation runs with the option wnflag=1, so the kit's models bin by finger width. Without it a 26 µm, four-finger NMOS is binned as one 26 µm device, and the schematic then draws more current than the four 6.5 µm fingers that the layout extracts to.
+
+The sizer judges the finalist's tuning ratio, flatness, q_min and current at the 25 conditions in ngspice, with the allowance as capacitors, where the plan set ngspice's figures only beside the model's. The model reads flatness up to 1 point low, so a point that the model closes can still miss, and the sizer says so (doc/sizing.rst). A finalist that misses decay in its transients is moved on a short list of variables, each move judged by the pulse test at the conditions it misses. The mismatch cases take the model's DC spread from the kit's threshold mismatch, scaled to a 30-sample ngspice run, because a 30-sample run for every candidate does not fit the search.
+
+A MIM capacitor larger than the generator's 30 µm side is drawn as several equal capacitors (`count` in the design point; bias2's 5 pF is three of 28.8 µm), and a design point may name the net of a capacitor's bottom plate (`bottom`), which the netlist and the allowance follow.

@@ -17,7 +17,7 @@ namespace eval lubnis::test::confirm {
         set ::env(PDK) sky130A
     }
     variable typical {process tt temp 27 res typical cap typical vdd 3.3}
-    variable committed [lubnis::design::load [file join $root design neg_inductor.tcl]]
+    variable studied [lubnis::design::load [file join $root tests cases design_studied.tcl]]
     variable runs [dict create]
     variable timings [dict create]
     file delete -force $output
@@ -213,18 +213,18 @@ namespace eval lubnis::test::confirm {
 
     # NETLIST
     test confirm-1.1 {every device of the tank-hold form with its sizes, nodes and junctions} -body {
-        mismatches $committed $tank_hold
+        mismatches $studied $tank_hold
     } -result {}
 
     test confirm-1.2 {the block holds kit devices only} -body {
-        set block [lubnis::netlist::block $committed]
+        set block [lubnis::netlist::block $studied]
         list [regexp -line {^\.subckt neg_inductor port vtune vdd vss$} $block] \
             [regexp -line {^\.ends} $block] [strangers $block]
     } -result {1 1 {}}
 
     test confirm-1.3 {nets of the tank-hold form, in order, and every node of the block among them} -body {
-        set nets [lubnis::netlist::nets $committed]
-        list $nets [expr {[lsort $nets] eq [block_nets [lubnis::netlist::block $committed]]}]
+        set nets [lubnis::netlist::nets $studied]
+        list $nets [expr {[lsort $nets] eq [block_nets [lubnis::netlist::block $studied]]}]
     } -result {{port gate1 tank gate2 bias1 bias2 bref hold_switch vcn vcn_source vcp vcp_source source_n1 source_p1 replica_source_n1 replica_source_p1} 1}
 
     test confirm-1.4 {the plain form: inverters, replicas, filters and tank only} -body {
@@ -280,9 +280,9 @@ namespace eval lubnis::test::confirm {
     } -result {{degeneration_n1 degeneration_p1 replica_degeneration_n1 replica_degeneration_p1 reference_degeneration_n1 reference_degeneration_p1 degeneration_n2 degeneration_p2 replica_degeneration_n2 replica_degeneration_p2} 1 {}}
 
     test confirm-1.7 {a garbled size fails the reader, the netlist and the command} -body {
-        set design $committed
+        set design $studied
         dict set design varactor w 160.0x
-        set missing $committed
+        set missing $studied
         dict unset missing tank_capacitor
         set path [file join $cases confirm_design_garbled.tcl]
         list [catch {lubnis::design::load $path} message] $message \
@@ -324,7 +324,7 @@ namespace eval lubnis::test::confirm {
     } -match glob -result {kit * has no models_resistors.spice at *}
 
     test confirm-2.3 {an unknown bench fails} -body {
-        list [catch {lubnis::confirm::plan $committed {op gain}} message] $message
+        list [catch {lubnis::confirm::plan $studied {op gain}} message] $message
     } -result {1 {no bench gain (known: op, zin, pulse)}}
 
     # IMPEDANCE ON IDEAL REFERENCES
@@ -531,13 +531,13 @@ namespace eval lubnis::test::confirm {
         {ngspice: Error: no such vector q}
     } \n]
 
-    # COMMITTED DESIGN AT TT
+    # STUDIED POINT AT TT
     test confirm-6.1 {the op deck runs with every net between the rails and a current in every transistor} -body {
-        set benches [lubnis::confirm::plan $committed op]
-        set figures [confirm committed_op [lubnis::netlist::block $committed] $benches]
+        set benches [lubnis::confirm::plan $studied op]
+        set figures [confirm studied_op [lubnis::netlist::block $studied] $benches]
         set outside {}
         foreach end {vtune0 vtune3p3} {
-            foreach net [lubnis::netlist::nets $committed] {
+            foreach net [lubnis::netlist::nets $studied] {
                 set voltage [dict get $figures op.$end.$net.v]
                 if {!($voltage > 0 && $voltage < 3.3)} {
                     lappend outside "$end $net $voltage"
@@ -545,11 +545,11 @@ namespace eval lubnis::test::confirm {
             }
         }
         list $outside [expr {[dict get $figures op.vtune0.idd_ma] > 0}] \
-            [llength [dict keys $figures op.vtune0.*.id_ma]] [llength [lubnis::netlist::transistors $committed]]
+            [llength [dict keys $figures op.vtune0.*.id_ma]] [llength [lubnis::netlist::transistors $studied]]
     } -result {{} 1 18 18}
 
     test confirm-6.2 {the zin deck runs and gives finite figures} -body {
-        set figures [confirm committed_zin [lubnis::netlist::block $committed] {zin {}}]
+        set figures [confirm studied_zin [lubnis::netlist::block $studied] {zin {}}]
         list [llength [dict keys $figures]] [llength [lubnis::confirm::expected {zin {}}]] \
             [expr {[dict get $figures zin.lneg_low_nh] > 0}] [expr {[dict get $figures tune.lneg_ratio] >= 1}] \
             [expr {[dict get $figures supply.idd_ma] > 0}]
@@ -566,8 +566,8 @@ namespace eval lubnis::test::confirm {
         return $results
     } -result {1 1}
 
-    test confirm-6.4 {a pulse into the port of the committed design at vtune 0} -body {
-        set figures [confirm committed_pulse [lubnis::netlist::block $committed] {pulse {nets port ends 0}}]
+    test confirm-6.4 {a pulse into the port of the studied point at vtune 0} -body {
+        set figures [confirm studied_pulse [lubnis::netlist::block $studied] {pulse {nets port ends 0}}]
         list [expr {[dict get $figures pulse.vtune0.port.decay_ns] > 0}] \
             [expr {[dict get $figures pulse.vtune0.port.port_peak_mv] > 0}] \
             [expr {[dict get $figures pulse.decay_ns] == [dict get $figures pulse.vtune0.port.decay_ns]}]
@@ -582,13 +582,13 @@ namespace eval lubnis::test::confirm {
         set comments [llength [lsearch -all $lines #*]]
         set rows [lrange $lines $comments end]
         list [expr {$comments > 0}] [lindex $rows 0] \
-            [expr {[llength $rows] - 1 == [llength [lubnis::confirm::expected [lubnis::confirm::plan $committed {op zin}]]]}] \
+            [expr {[llength $rows] - 1 == [llength [lubnis::confirm::expected [lubnis::confirm::plan $studied {op zin}]]]}] \
             [lsort -unique [lmap row [lrange $rows 1 end] {lindex [split $row \t] 0}]]
     } -match glob -output {*tune.lneg_ratio*} -result [list 1 [join {condition figure value} \t] 1 tt]
 
     test confirm-6.6 {a kit-law condition runs its own block with every body lengthened, and all gives the 25 conditions} -body {
         set out [file join $output law]
-        lubnis::confirm::main [list --corners ff_cold,ff_cold_law --benches zin --out $out --jobs 2]
+        lubnis::confirm::main [list --design [file join $root tests cases design_studied.tcl] --corners ff_cold,ff_cold_law --benches zin --out $out --jobs 2]
         set decks {}
         foreach name {ff_cold ff_cold_law} {
             set channel [open [file join $out run $name deck.spice]]
@@ -596,10 +596,10 @@ namespace eval lubnis::test::confirm {
             close $channel
         }
         set conditions [lubnis::spec::conditions $root]
-        set lengthened [lubnis::netlist::block $committed [dict get $conditions ff_cold_law]]
+        set lengthened [lubnis::netlist::block $studied [dict get $conditions ff_cold_law]]
         list [string match "*[string trim $lengthened]*" [dict get $decks ff_cold_law]] \
-            [string match "*[string trim [lubnis::netlist::block $committed]]*" [dict get $decks ff_cold]] \
-            [expr {$lengthened ne [lubnis::netlist::block $committed]}] \
+            [string match "*[string trim [lubnis::netlist::block $studied]]*" [dict get $decks ff_cold]] \
+            [expr {$lengthened ne [lubnis::netlist::block $studied]}] \
             [catch {lubnis::confirm::main [list --corners nocondition --benches zin --out $out]} message] \
             [string match "*no corner nocondition*ff_cold_high_law*" $message]
     } -output {*} -match glob -result {1 1 1 1 1}

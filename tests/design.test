@@ -45,7 +45,7 @@ namespace eval lubnis::test::design {
         list [dict get $design form] [dict get $design inverter1 wn] [dict get $design cascode1 wp] \
             [lubnis::design::size $design inverter_pair inverter2 wp] \
             [lubnis::design::size $design inverter_pair inverter2 fingers_n]
-    } -result {tank_hold 13.0 66.0 66.0 4}
+    } -result {tank_hold 15.6 55 66 4}
 
     test design-1.2 {a missing file fails} -body {
         lindex [failure [file join $output missing.tcl]] 0

@@ -309,7 +309,7 @@ namespace eval lubnis::test::law {
     # NETLIST
     test law-6.1 {a flat condition writes the text without one} -body {
         set wrong {}
-        foreach path [list [file join $root design neg_inductor.tcl] [file join $cases confirm_design_degenerated.tcl]] {
+        foreach path [list [file join $root tests cases design_studied.tcl] [file join $cases confirm_design_degenerated.tcl]] {
             set design [lubnis::design::load $path]
             foreach name {tt ss_hot_3v6 ff_cold_high} {
                 if {[lubnis::netlist::block $design [condition $name]] ne [lubnis::netlist::block $design]} {

@@ -246,7 +246,7 @@ namespace eval lubnis::test::nodal {
     } -result {250 {gate1 0.0} {} 1}
 
     test nodal-3.7 {the transient path runs the pulse test of the design point's netlist} -body {
-        set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+        set design [lubnis::design::load [file join $root tests cases design_studied.tcl]]
         set condition [dict merge [dict get [lubnis::spec::corners [file join $root signoff neg_inductor.limits.toml]] tt] {vdd 3.3}]
         file delete -force [file join $output transient]
         set found [lubnis::nodal::transient $design $condition [file join $output transient] 2 {} {{3.3 gate2}}]
@@ -305,7 +305,7 @@ namespace eval lubnis::test::nodal {
         variable root
         variable output
         if {![info exists operating_points]} {
-            set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+            set design [lubnis::design::load [file join $root tests cases design_studied.tcl]]
             set operating_points [lubnis::confirm::run [lubnis::netlist::block $design] [conditions] \
                 [lubnis::confirm::plan $design op] [file join $output op] 4]
         }
@@ -314,7 +314,7 @@ namespace eval lubnis::test::nodal {
 
     proc dc_misses {name} {
         variable root
-        set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+        set design [lubnis::design::load [file join $root tests cases design_studied.tcl]]
         set devices [lubnis::nodal::devices [lubnis::netlist::block $design]]
         set condition [dict get [conditions] $name]
         set tables [lubnis::nodal::tables [file join $root build tables] $name]
@@ -371,7 +371,7 @@ namespace eval lubnis::test::nodal {
     proc loaded_poles {vtune capacitance} {
         variable root
         variable output
-        set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+        set design [lubnis::design::load [file join $root tests cases design_studied.tcl]]
         set devices [lubnis::nodal::devices [lubnis::netlist::block $design]]
         set tables [lubnis::nodal::tables [file join $root build tables] tt]
         set passives [lubnis::passives::parameters {process tt temp 27 res typical cap typical}]
@@ -440,7 +440,7 @@ namespace eval lubnis::test::nodal {
 
     # CONDITIONS
     test nodal-10.1 {at a kit-law condition every resistor's conductance scales by about the inverse factor} -body {
-        set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+        set design [lubnis::design::load [file join $root tests cases design_studied.tcl]]
         set conditions [lubnis::spec::conditions $root]
         set found {}
         foreach name {ff_cold ff_cold_law} {
@@ -567,7 +567,7 @@ namespace eval lubnis::test::nodal {
             set channel [open [file join $cases model_studied_$corner.tsv]]
             set committed [report_figures [read $channel]]
             close $channel
-            set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
+            set design [lubnis::design::load [file join $root tests cases design_studied.tcl]]
             set condition [dict get [lubnis::spec::conditions $root] $corner]
             set tables [lubnis::nodal::tables [file join $root build tables] $corner $condition]
             set result [lubnis::nodal::evaluate $design $condition $tables]

@@ -42,6 +42,19 @@ count $? paper
 timed crosscheck make -j2 crosscheck model-crosscheck
 count $? crosscheck
 
+# SIZER CHECK
+# The committed design point at every condition on the linear model
+# against its stored predictions.
+timed size make size-check
+count $? size
+
+# KEPT MISMATCH SEEDS
+# The seeds kept in signoff/neg_inductor.toml on the design point at the
+# mismatch conditions, zin and op in ngspice. The stage fails when a sample
+# cannot run; the binding misses it prints are listed in doc/sizing.rst.
+timed mismatch make mismatch-kept
+count $? mismatch
+
 # UNIT TESTS
 # Each tcltest case counts once; a run that prints no totals counts as one failure.
 timed unit tclsh tests/all.tcl

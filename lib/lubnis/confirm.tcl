@@ -474,19 +474,25 @@ proc lubnis::confirm::run {block conditions benches out jobs} {
 }
 
 # The same for runs that each carry their own condition and benches, as
-# name -> {condition benches ?block?}. A run's own block stands in for the
-# common one, as the block of a condition with the kit's resistor law does.
+# name -> {condition benches ?block? ?edit?}. A run's own block stands in
+# for the common one, as the block of a condition with the kit's resistor
+# law does. An edit is a command that takes the deck text last and returns
+# the deck to run.
 proc lubnis::confirm::runs {block runs out jobs} {
     set kit [kit]
     set folders {}
     dict for {name entry} $runs {
-        lassign $entry condition benches own
+        lassign $entry condition benches own edit
         set text [expr {$own ne {} ? $own : $block}]
         set folder [file join $out run $name]
         file delete -force $folder
         file mkdir $folder
+        set written [deck "neg_inductor confirmation at $name" $condition $text $benches $kit]
+        if {$edit ne {}} {
+            set written [{*}$edit $written]
+        }
         set channel [open [file join $folder deck.spice] w]
-        puts -nonewline $channel [deck "neg_inductor confirmation at $name" $condition $text $benches $kit]
+        puts -nonewline $channel $written
         close $channel
         lubnis::ngspice::init $folder
         lappend folders $name $folder

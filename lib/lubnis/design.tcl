@@ -29,6 +29,10 @@ namespace eval lubnis::design {
         degeneration1 resistor degeneration2 resistor
     }
     variable cells {inverter_pair {inverter1 pair inverter2 pair}}
+
+    # sizes a kind may add, and what the sizer writes beside the parts
+    variable options {capacitor {count bottom}}
+    variable records {predictions}
 }
 
 # Reads a design point. The file is sourced in a child interpreter, so a
@@ -37,6 +41,7 @@ proc lubnis::design::load {path} {
     variable forms
     variable optional
     variable cells
+    variable records
     set interpreter [interp create]
     try {
         set design [$interpreter eval [list source $path]]
@@ -79,7 +84,7 @@ proc lubnis::design::load {path} {
         }
     }
     foreach key [dict keys $design] {
-        if {$key ni {status form} && ![dict exists $parts $key]
+        if {$key ni {status form} && $key ni $records && ![dict exists $parts $key]
                 && ![dict exists $optional $key] && ![dict exists $cells $key]} {
             error "$path: $key is not a part of the $form form"
         }
@@ -89,8 +94,22 @@ proc lubnis::design::load {path} {
 
 proc lubnis::design::check {path part kind sizes} {
     variable kinds
+    variable options
     if {[catch {dict size $sizes}]} {
         error "$path: $part is not a list of sizes"
+    }
+    set allowed [dict get $kinds $kind]
+    if {[dict exists $options $kind]} {
+        lappend allowed {*}[dict get $options $kind]
+    }
+    if {[dict exists $sizes count]} {
+        set count [dict get $sizes count]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "$path: $part count is $count"
+        }
+    }
+    if {[dict exists $sizes bottom] && ![regexp {^[a-z][a-z0-9_]*$} [dict get $sizes bottom]]} {
+        error "$path: $part bottom is [dict get $sizes bottom]"
     }
     foreach key [dict get $kinds $kind] {
         if {![dict exists $sizes $key]} {
@@ -107,7 +126,7 @@ proc lubnis::design::check {path part kind sizes} {
         }
     }
     foreach key [dict keys $sizes] {
-        if {$key ni [dict get $kinds $kind]} {
+        if {$key ni $allowed} {
             error "$path: $part has an unknown size $key"
         }
     }

@@ -82,8 +82,32 @@ proc lubnis::netlist::part_resistor {design part first second {lengthening {}}} 
     resistor $part $first $second [size $design $part w] [size $design $part l] $lengthening
 }
 
+# The second terminal of cap_mim_m3_1 is its metal3 bottom plate, which goes
+# on the net that the design names, else on the second net. A count above
+# one is that many equal capacitors side by side.
 proc lubnis::netlist::part_capacitor {design part first second} {
-    capacitor $part $first $second [size $design $part w] [size $design $part l]
+    if {[dict exists $design $part bottom]} {
+        set bottom [dict get $design $part bottom]
+        if {$bottom eq $first} {
+            lassign [list $second $first] first second
+        } elseif {$bottom ne $second} {
+            error "design: $part bottom is $bottom, not $first or $second"
+        }
+    }
+    set count [expr {[dict exists $design $part count] ? [dict get $design $part count] : 1}]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "design: $part count is $count"
+    }
+    set width [size $design $part w]
+    set length [size $design $part l]
+    if {$count == 1} {
+        return [capacitor $part $first $second $width $length]
+    }
+    set lines {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines [capacitor ${part}_$index $first $second $width $length]
+    }
+    join $lines \n
 }
 
 # DEGENERATION
@@ -266,4 +290,29 @@ proc lubnis::netlist::transistors {design} {
         }
     }
     return $names
+}
+
+# The block with capacitors to vss on named nets, for benches that carry a
+# layout allowance. The model adds the same as elements.
+proc lubnis::netlist::loaded {block allowance} {
+    if {[catch {dict size $allowance}]} {
+        error "allowance is not a dict of nets"
+    }
+    if {[dict size $allowance] == 0} {
+        return $block
+    }
+    set lines {}
+    dict for {net value} $allowance {
+        if {![string is double -strict $value] || $value < 0} {
+            error "allowance on $net is $value"
+        }
+        if {$value > 0} {
+            lappend lines "c_allowance_$net $net vss [number $value]"
+        }
+    }
+    set at [string last "\n.ends neg_inductor" $block]
+    if {$at < 0} {
+        error "the block has no .ends line"
+    }
+    string cat [string range $block 0 $at] "* LAYOUT ALLOWANCE\n" [join $lines \n] [string range $block $at end]
 }

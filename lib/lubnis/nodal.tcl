@@ -230,7 +230,7 @@ proc lubnis::nodal::branch_current {tables passives device voltages} {
     channel $tables $device $voltages
 }
 
-proc lubnis::nodal::solve_dc {devices tables passives vdd vtune {start {}}} {
+proc lubnis::nodal::solve_dc {devices tables passives vdd vtune {start {}} {injections {}}} {
     variable gmin
     variable newton_limit
     variable newton_step
@@ -262,6 +262,13 @@ proc lubnis::nodal::solve_dc {devices tables passives vdd vtune {start {}}} {
             set row [dict get $index $node]
             lset residual $row [expr {$gmin * [dict get $voltages $node]}]
             lset jacobian $row $row $gmin
+        }
+        dict for {node current} $injections {
+            if {![dict exists $index $node]} {
+                error "no node $node to inject into"
+            }
+            set row [dict get $index $node]
+            lset residual $row [expr {[lindex $residual $row] - $current}]
         }
         foreach branch $branches {
             lassign $branch device from to
@@ -307,10 +314,109 @@ proc lubnis::nodal::solve_dc {devices tables passives vdd vtune {start {}}} {
             dict set voltages $node [expr {min($vdd, max(0.0, $moved))}]
         }
         if {$largest < $tolerance} {
-            return [dict create voltages $voltages iterations [expr {$iteration + 1}]]
+            return [dict create voltages $voltages iterations [expr {$iteration + 1}] \
+                jacobian $jacobian index $index]
         }
     }
     error "DC point not found in $newton_limit Newton steps (last step [format %.3g $largest] V)"
+}
+
+# OFFSET SENSITIVITY
+# Spread of a net's DC voltage for a threshold spread of A/sqrt(W L) on
+# every transistor, A by kind in V um (1 where not given), from the adjoint
+# of the DC Jacobian. Each device's share of the variance is listed.
+proc lubnis::nodal::offset_spread {devices tables dc net {thresholds {}}} {
+    set index [dict get $dc index]
+    if {![dict exists $index $net]} {
+        error "no net $net in the DC point"
+    }
+    set jacobian [dict get $dc jacobian]
+    set count [llength $jacobian]
+    set transposed {}
+    for {set column 0} {$column < $count} {incr column} {
+        lappend transposed [lmap row $jacobian {lindex $row $column}]
+    }
+    set unit [lrepeat $count 0.0]
+    lset unit [dict get $index $net] 1.0
+    set adjoint [lindex [lubnis::matrix::solve $transposed [list $unit]] 0]
+
+    set voltages [dict get $dc voltages]
+    set total 0.0
+    set shares [dict create]
+    foreach device $devices {
+        if {[dict get $device kind] ni {nmos pmos}} {
+            continue
+        }
+        lassign [dict get $device nodes] drain gate source
+        set weight 0.0
+        foreach {node sign} [list $drain 1.0 $source -1.0] {
+            if {[dict exists $index $node]} {
+                set weight [expr {$weight + $sign * [lindex $adjoint [dict get $index $node]]}]
+            }
+        }
+        set slopes [channel_slopes $tables $device $voltages]
+        set by_gate [expr {[dict exists $slopes $gate] ? [dict get $slopes $gate] : 0.0}]
+        set kind [dict get $device kind]
+        set threshold [expr {[dict exists $thresholds $kind] ? [dict get $thresholds $kind] : 1.0}]
+        set share [expr {pow($weight * $by_gate * $threshold, 2) / ([dict get $device w] * [dict get $device l])}]
+        dict set shares [dict get $device name] $share
+        set total [expr {$total + $share}]
+    }
+    dict create sigma [expr {sqrt($total)}] shares $shares
+}
+
+# Injected currents that move nets by given voltages at one vtune, the other
+# nets free. The current is held for every vtune, as an offset current is.
+proc lubnis::nodal::offset_currents {devices tables passives vdd vtune moves} {
+    set nominal [solve_dc $devices $tables $passives $vdd $vtune]
+    set start [dict get $nominal voltages]
+    set index [dict get $nominal index]
+    set targets [dict create]
+    set injections [dict create]
+    dict for {net move} $moves {
+        if {![dict exists $index $net]} {
+            error "no net $net to move"
+        }
+        dict set targets $net [expr {[dict get $start $net] + $move}]
+        dict set injections $net 0.0
+    }
+    if {[dict size $moves] == 0} {
+        return $injections
+    }
+
+    # Newton on the injections
+    set dc $nominal
+    for {set iteration 0} {$iteration < 20} {incr iteration} {
+        set largest 0.0
+        set jacobian [dict get $dc jacobian]
+        set count [llength $jacobian]
+        set nets [dict keys $moves]
+        set columns {}
+        foreach net $nets {
+            set unit [lrepeat $count 0.0]
+            lset unit [dict get $index $net] 1.0
+            lappend columns $unit
+        }
+        # node response to a unit current into each moved net
+        set responses [lubnis::matrix::solve $jacobian $columns]
+        set sensitivity {}
+        foreach net $nets {
+            lappend sensitivity [lmap response $responses {lindex $response [dict get $index $net]}]
+        }
+        set errors [lmap net $nets {expr {[dict get $targets $net] - [dict get $dc voltages $net]}}]
+        foreach value $errors {
+            set largest [expr {max($largest, abs($value))}]
+        }
+        if {$largest < 1e-6} {
+            return $injections
+        }
+        set step [lindex [lubnis::matrix::solve $sensitivity [list $errors]] 0]
+        foreach net $nets value $step {
+            dict set injections $net [expr {[dict get $injections $net] + $value}]
+        }
+        set dc [solve_dc $devices $tables $passives $vdd $vtune [dict get $dc voltages] $injections]
+    }
+    error "offset currents not found in 20 steps (last error [format %.3g $largest] V)"
 }
 
 # Supply current and each transistor's operating point.
@@ -535,13 +641,18 @@ proc lubnis::nodal::sweep {system} {
     return $rows
 }
 
-# flat_dev_pct and q_min over one or more sweeps.
+# flat_dev_pct and q_min over one or more sweeps, each with where it lies:
+# the sweep's index, the frequency, and whether L is above or below its
+# value at the reference frequency.
 proc lubnis::nodal::band_figures {sweeps} {
     variable reference_frequency
     variable q_band
     lassign $q_band q_low q_high
     set flatness 0.0
     set q_min 1e300
+    set flat_at {}
+    set q_at {}
+    set index 0
     foreach rows $sweeps {
         set reference {}
         foreach row $rows {
@@ -551,13 +662,19 @@ proc lubnis::nodal::band_figures {sweeps} {
         }
         foreach row $rows {
             lassign $row frequency inductance - q
-            set flatness [expr {max($flatness, 100.0 * abs($inductance / $reference - 1.0))}]
-            if {$frequency >= $q_low * (1 - 1e-9) && $frequency <= $q_high * (1 + 1e-9)} {
-                set q_min [expr {min($q_min, $q)}]
+            set deviation [expr {100.0 * ($inductance / $reference - 1.0)}]
+            if {$flat_at eq {} || abs($deviation) > $flatness} {
+                set flatness [expr {abs($deviation)}]
+                set flat_at [list $index $frequency [expr {$deviation > 0 ? "above" : "below"}]]
+            }
+            if {$frequency >= $q_low * (1 - 1e-9) && $frequency <= $q_high * (1 + 1e-9) && $q < $q_min} {
+                set q_min $q
+                set q_at [list $index $frequency]
             }
         }
+        incr index
     }
-    dict create flat_dev_pct $flatness q_min $q_min
+    dict create flat_dev_pct $flatness q_min $q_min flat_at $flat_at q_at $q_at
 }
 
 # DECAY
@@ -881,16 +998,21 @@ proc lubnis::nodal::settle {result transient} {
 # nets after it read not_run.
 proc lubnis::nodal::transient {design condition folder jobs pulse pending} {
     foreach key [dict keys $pulse] {
-        if {$key ni {window stop}} {
-            error "pulse option $key (known: window, stop)"
+        if {$key ni {window stop allowance}} {
+            error "pulse option $key (known: window, stop, allowance)"
         }
+    }
+    set allowance {}
+    if {[dict exists $pulse allowance]} {
+        set allowance [dict get $pulse allowance]
+        set pulse [dict remove $pulse allowance]
     }
     set by_end [dict create]
     foreach item $pending {
         lassign $item vtune net
         dict lappend by_end $vtune $net
     }
-    set block [lubnis::netlist::block $design $condition]
+    set block [lubnis::netlist::loaded [lubnis::netlist::block $design $condition] $allowance]
     set runs [dict create]
     dict for {vtune nets} $by_end {
         dict set runs [lubnis::confirm::label $vtune] \
@@ -910,14 +1032,54 @@ proc lubnis::nodal::transient {design condition folder jobs pulse pending} {
     return $found
 }
 
+# EVALUATION OPTIONS
+# allowance: net -> F to vss on every figure; extra: net -> F more for a
+# second decay; injections: net -> A into the net at every vtune; spread:
+# nets whose offset spread is found at each end, with the threshold
+# mismatch of each transistor kind (V um) in thresholds.
+proc lubnis::nodal::evaluate_options {options} {
+    if {[catch {dict size $options}]} {
+        error "evaluation options are not a dict: $options"
+    }
+    set known {allowance {} extra {} injections {} spread {} thresholds {}}
+    dict for {key value} $options {
+        if {![dict exists $known $key]} {
+            error "unknown evaluation option $key (known: [join [dict keys $known] {, }])"
+        }
+    }
+    set options [dict merge $known $options]
+    foreach key {allowance extra injections} {
+        if {[catch {dict size [dict get $options $key]}]} {
+            error "evaluation option $key is not a dict of nets"
+        }
+        dict for {net value} [dict get $options $key] {
+            if {![string is double -strict $value] || ($key ne "injections" && $value < 0)} {
+                error "evaluation option $key: $net is $value"
+            }
+        }
+    }
+    return $options
+}
+
+proc lubnis::nodal::capacitors {amounts} {
+    set found {}
+    dict for {net value} $amounts {
+        if {$value > 0} {
+            lappend found [list c $net vss $value]
+        }
+    }
+    return $found
+}
+
 # EVALUATION
 # Every figure of a design point at one condition. transient is a command
 # that takes a list of {vtune net} and returns a dict of decay_ns by each, or
 # empty for the linear prediction alone.
-proc lubnis::nodal::evaluate {design condition tables {transient {}}} {
+proc lubnis::nodal::evaluate {design condition tables {transient {}} {options {}}} {
     variable tune_steps
     variable reference_frequency
     variable seconds
+    set options [evaluate_options $options]
     set evaluation [clock microseconds]
     set decay_time 0
     set devices [devices [lubnis::netlist::block $design $condition]]
@@ -925,6 +1087,9 @@ proc lubnis::nodal::evaluate {design condition tables {transient {}}} {
     set passives [lubnis::passives::parameters $condition]
     set vdd [dict get $condition vdd]
     set ends {0.0 3.3}
+    set injections [dict get $options injections]
+    set allowance [capacitors [dict get $options allowance]]
+    set extra [capacitors [dict get $options extra]]
 
     # TUNING
     set start {}
@@ -932,11 +1097,11 @@ proc lubnis::nodal::evaluate {design condition tables {transient {}}} {
     set points [dict create]
     for {set step 0} {$step <= $tune_steps} {incr step} {
         set vtune [expr {[lindex $ends 1] * ($step / double($tune_steps))}]
-        set dc [solve_dc $devices $tables $passives $vdd $vtune $start]
+        set dc [solve_dc $devices $tables $passives $vdd $vtune $start $injections]
         set start [dict get $dc voltages]
-        set elements [elements $devices $tables $passives $start]
+        set elements [concat [elements $devices $tables $passives $start] $allowance]
         set system [matrices $elements]
-        dict set points $vtune [list $start $elements $system]
+        dict set points $vtune [list $start $elements $system $dc]
         lassign [impedance $system port $reference_frequency] real imaginary
         lappend tune [list $vtune [expr {-1e9 * $imaginary / (2.0 * acos(-1) * $reference_frequency)}]]
     }
@@ -947,7 +1112,7 @@ proc lubnis::nodal::evaluate {design condition tables {transient {}}} {
     set result [dict create condition $condition nets $nets ends $ends tune $tune ratio $ratio]
     set sweeps {}
     foreach vtune $ends {
-        lassign [dict get $points $vtune] voltages elements system
+        lassign [dict get $points $vtune] voltages elements system dc
         set operating [operating $devices $tables $passives $voltages]
         set rows [sweep $system]
         lappend sweeps $rows
@@ -964,11 +1129,27 @@ proc lubnis::nodal::evaluate {design condition tables {transient {}}} {
         set started [clock microseconds]
         set modes [modes $loaded $poles]
         set decays [decays $loaded $modes $nets]
+
+        # decay again with the extra capacitance, the bench's load measured anew
+        set extra_decays {}
+        if {$extra ne {}} {
+            set more [concat $elements $extra]
+            lassign [impedance [matrices $more] port $reference_frequency] more_real more_imaginary
+            set more_inductance [expr {$more_imaginary / (2.0 * acos(-1) * $reference_frequency)}]
+            set more_loaded [matrices [antenna $more [expr {abs($more_inductance) / 2.0}] \
+                [expr {max(1e-3, abs($more_real) / 2.0)}]]]
+            set extra_decays [decays $more_loaded [modes $more_loaded] $nets]
+        }
         set decay_time [expr {$decay_time + [clock microseconds] - $started}]
+
+        set spreads [dict create]
+        foreach net [dict get $options spread] {
+            dict set spreads $net [offset_spread $devices $tables $dc $net [dict get $options thresholds]]
+        }
         dict set result end $vtune [dict create lneg_nh [expr {-1e9 * $inductance}] rneg $real \
             flat_dev_pct [dict get $figures flat_dev_pct] q_min [dict get $figures q_min] \
             voltages $voltages operating $operating poles [dict get $modes values] decays $decays \
-            system $loaded sweep $rows elements $elements]
+            extra_decays $extra_decays spreads $spreads system $loaded sweep $rows elements $elements]
     }
 
     set total [expr {[clock microseconds] - $evaluation}]

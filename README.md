@@ -2,9 +2,9 @@
 
 lubnis is a Tcl tool for sizing, drawing and signing off a grounded negative inductor for electrically small VHF receive antennas (20 to 200 MHz) on the SKY130 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5). The circuit is the gyrator of "A high-Q Tunable Grounded Negative Inductor for Small Antennas and Broadband Metamaterials" (NEWCAS 2015): two CMOS inverters in a ring, each input AC-coupled, with a varactor tank that the ring gyrates into a tunable negative inductance at the port. The specification is signoff/neg_inductor.limits.toml, a locked copy that the project never edits.
 
-The design point, design/neg_inductor.tcl, is the studied tank-hold form of the design notes: a cascoded inverter 1 whose tank is held by resistor legs to a reference, replica bias nets for both filters and cascode bias branches. It is kept there until the sizer writes that file. The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring, drawn at the first cut whose sizes the design point keeps under its inverter_pair entry until the cell is redrawn with the cascodes. The schematic and the layout read them from there.
+The design point, design/neg_inductor.tcl, is written by the sizer (`make size`) from the targets in targets/neg_inductor.tcl, the embedded default: the tank-hold form of the design notes, a cascoded inverter 1 whose tank is held by resistor legs to a reference, replica bias nets for both filters and cascode bias branches, with the nodal model's predictions at every condition. The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring, drawn at the first cut whose sizes the design point keeps under its inverter_pair entry until the cell is redrawn with the cascodes. The schematic and the layout read them from there.
 
-`lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). `lubnis model` and `lubnis stability` evaluate the paper's gyrator model and its stability with an antenna load, and `make paper-example` reproduces the paper's root loci (doc/paper_model.rst). `lubnis model --nodal` evaluates the design point on the nodal model of the ring (Z_in, tuning, poles, decay for a kick into every net, DC point) at any of the 25 conditions that the sizer will score (targets/conditions.toml: the three corners, the crossings and opposite passives, and each again with the kit's temperature law of res_xhigh_po), spread over worker processes. `make confirmation` and `make conditions` set it beside ngspice on the same netlist, and `make bench` times it against ngspice (doc/model.rst). The sizer, the other cells and the block's benches are not built yet, and signoff/pending lists them.
+`lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). `lubnis model` and `lubnis stability` evaluate the paper's gyrator model and its stability with an antenna load, and `make paper-example` reproduces the paper's root loci (doc/paper_model.rst). `lubnis model --nodal` evaluates the design point on the nodal model of the ring (Z_in, tuning, poles, decay for a kick into every net, DC point) at any of the 25 conditions that the sizer will score (targets/conditions.toml: the three corners, the crossings and opposite passives, and each again with the kit's temperature law of res_xhigh_po), spread over worker processes. `make confirmation` and `make conditions` set it beside ngspice on the same netlist, and `make bench` times it against ngspice (doc/model.rst). `lubnis size` searches both forms of the ring on the model at all 25 conditions and at 3.5 sigma mismatch cases with a layout allowance on every net, and CI runs `lubnis size --check` on the committed point (doc/sizing.rst). The other cells and the block's benches are not built yet, and signoff/pending lists them.
 
 | pin | direction | description |
 |---|---|---|
@@ -20,8 +20,9 @@ Each inverter is an nfet_g5v0d10v5 of 26 µm and a pfet_g5v0d10v5 of 66 µm, L =
 ## Commands
 
     make        # builds the schematic netlist and the layout from the embedded design point, then runs signoff
-    make test   # tables, the paper example and stability grid, the numpy cross-checks, unit tests,
-                # the build from source and signoff run, ending with 'N passed, N failed'
+    make test   # tables, the paper example and stability grid, the numpy cross-checks, the sizer's
+                # check of the design point, the kept mismatch seeds, unit tests, the build from
+                # source and signoff run, ending with 'N passed, N failed'
 
 `.ci/run` installs what CI needs and runs `make test` with an empty HOME.
 
@@ -41,6 +42,10 @@ The tool is bin/lubnis.
 | `lubnis model --nodal --conditions A,B\|all [--jobs N]` | the same at many conditions on worker processes, a line a condition and the worst of each figure |
 | `lubnis confirm [--corners A,B\|all] [--benches op,zin,pulse]` | the design point as a netlist of kit devices in ngspice: operating point, zin, tune points and the pulse test at every net, at the corners or any of the 25 conditions |
 | `lubnis confirmation [--corners A,B\|all] [--rows all\|ac]` | the model's figures beside the simulated ones (`make confirmation` at the three corners, `make conditions` the AC and DC rows at all 25) |
+| `lubnis size [--targets FILE] [--forms A,B] [--jobs N]` | searches both forms from the targets' start points, prints the margin table of each form's best point with the mechanism of its worst margin and writes the design point; exits non-zero when a margin is negative (`make size`) |
+| `lubnis size --check` | the committed point at every case on the linear model against its stored predictions (`make size-check`, run in CI) |
+| `lubnis size-confirm [--benches zin,pulse]` | the design point in ngspice beside the model at all 25 conditions and the pulse test at the decay conditions, without and with the layout allowance (`make size-confirm`) |
+| `lubnis mismatch [--corners A,B] [--seeds 1-200\|N,N] [--benches op,zin]` | mismatch samples of the design point, one `.option seed` card a sample with the kit's mismatch switch on (`make mismatch`, `make mismatch-kept` for the seeds kept in signoff/neg_inductor.toml) |
 | `lubnis bench [--jobs N] [--repeats N]` | the model at the 25 conditions in one process and on workers against ngspice's op and zin, times and ratios (`make bench`) |
 
 The model uses R_neg = -1/(g_m^2 R_p). The paper's Eq. (3) prints -1/(g_m R_p), which has no unit of resistance.
@@ -66,9 +71,9 @@ numpy comes from PyPI when python3 lacks it (.ci/run installs it). CACE 2.13 com
 | folder | contents |
 |---|---|
 | bin/ | lubnis, the command |
-| lib/lubnis/ | the Tcl package: design points, corners and conditions, tables and their cache, lookups, kit passives and the resistor law, the paper model and its stability, the block netlist, the nodal model, its workers and benchmark, and the confirmation decks |
-| targets/ | the 22 conditions beyond the specification's corners (conditions.toml) and the table corners they add (crossings.toml) |
-| design/ | design points, written by the sizer once it exists |
+| lib/lubnis/ | the Tcl package: design points, corners and conditions, tables and their cache, lookups, kit passives and the resistor law, the kit's grid and generator rules, the paper model and its stability, the block netlist, the nodal model, its workers and benchmark, the confirmation decks, the mismatch runner and the sizer |
+| targets/ | the sizer's targets (neg_inductor.tcl) and start points (starts/), the 22 conditions beyond the specification's corners (conditions.toml) and the table corners they add (crossings.toml) |
+| design/ | design points, written by the sizer |
 | xschem/ | schematics, symbols, xschemrc and the netlisting script |
 | layout/ | Magic Tcl scripts, one a cell |
 | benches/ | ngspice decks that signoff runs at each corner |
