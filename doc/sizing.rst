@@ -40,7 +40,7 @@ The cases are the 25 conditions and eight mismatch cases. A mismatch case moves 
 Decay
 -----
 
-In the search every net's decay is the linear prediction from the modes, worst over both vtune ends and both allowance levels, for nets whose kick exceeds 50 mV too. Those nets' transients run only on the finalists (R21), at the four decay conditions (ff_cold, ss_hot and ss at 85 °C at 3.0 and 3.6 V), with a 250 ns window and each run stopped at its first net past 200 ns. The transient figure, the worse of the two allowance levels, then replaces the linear one at those conditions. A finalist whose transient decay misses is repaired: the filters, the hold, the bias1 replica, the cascode bias branches and the cascode width are moved one step each way, every move judged by the pulse test of every net at the conditions it misses and by the model on the cases of the least margins, and the best move is taken when it beats the finalist at every case, for up to four rounds.
+In the search every net's decay is the linear prediction from the modes, worst over both vtune ends and both allowance levels, for nets whose kick exceeds 50 mV too. Transients run only on the finalist (R21): the pulse test of every net in ngspice at the four decay conditions (ff_cold, ss_hot and ss at 85 °C at 3.0 and 3.6 V), both vtune ends and both allowance levels, with a 250 ns window and each run stopped at its first net past 200 ns. The transient figure, the worse of the two allowance levels, then replaces the linear one at those conditions. A finalist whose transient decay misses is repaired: the filters, the hold, the bias1 replica, the cascode bias branches and the cascode width are moved one step each way, every move judged by the pulse test of every net at the conditions it misses and by the model on the cases of the least margins, and the best move is taken when it beats the finalist at every case, for up to four rounds.
 
 Layout allowance
 ----------------
@@ -101,7 +101,7 @@ Design point
      - 0.69 × 5.74 µm
      - 0.69 × 6.89 µm
 
-The margin table below is the one `make size` prints, value and margin of every row at every case. At the chosen point the tuning ratio, flatness, q_min and the current at the 25 conditions are ngspice's (zin, tune and supply with the allowance as capacitors), decay at the four decay conditions is the transient path's, and the rest is the model's.
+The margin table below is the one `make size` prints, value and margin of every row at every case. At the chosen point the tuning ratio, flatness, q_min and the current at the 25 conditions are ngspice's (zin, tune and supply with the allowance as capacitors), decay at the four decay conditions is the pulse test's in ngspice, and the rest is the model's.
 
 ::
 

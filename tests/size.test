@@ -338,6 +338,18 @@ tt: DC point not found}}}
         list $count $value [lindex $failed 0] [string match {*cache_bad.tsv: cannot read line: *} [lindex $failed 1]]
     } -result {1 4.0 1 1}
 
+    test size-6.6 {the cache's digest follows each table's size, so a rebuilt table misses the cache} -body {
+        file mkdir [file join $output tables_one] [file join $output tables_two]
+        foreach {folder text} {tables_one "a b\n" tables_two "a b c\n"} {
+            set channel [open [file join $output $folder nfet_tt.tsv] w]
+            puts -nonewline $channel $text
+            close $channel
+            file mtime [file join $output $folder nfet_tt.tsv] 1700000000
+        }
+        list [expr {[lubnis::size::sources [file join $output tables_one]] eq [lubnis::size::sources [file join $output tables_two]]}] \
+            [expr {[lubnis::size::sources [file join $output tables_one]] eq [lubnis::size::sources [file join $output tables_one]]}]
+    } -result {0 1}
+
     # COMMAND
     test size-7.1 {--check on the committed point at one condition passes, and fails with a prediction edited past its tolerance} -body {
         set small [small_targets check.tcl]

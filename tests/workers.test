@@ -239,7 +239,7 @@ namespace eval lubnis::test::workers {
     test workers-4.2 {an unknown option and a transient flag of 2 fail} -body {
         list [catch {lubnis::workers::check [conditions tt] [dict merge $linear {transeint 1}] 1} one] $one \
             [catch {lubnis::workers::check [conditions tt] [dict merge $linear {transient 2}] 1} two] $two
-    } -result {1 {unknown option transeint (options: tables, transient, pulse, model)} 1 {option transient is 2, not 0 or 1}}
+    } -result {1 {unknown option transeint (options: tables, transient, pulse)} 1 {option transient is 2, not 0 or 1}}
 
     test workers-4.3 {condition names that leave the output folder or take a worker's fail} -body {
         set condition [dict get [conditions tt] tt]

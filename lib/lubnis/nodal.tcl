@@ -998,21 +998,16 @@ proc lubnis::nodal::settle {result transient} {
 # nets after it read not_run.
 proc lubnis::nodal::transient {design condition folder jobs pulse pending} {
     foreach key [dict keys $pulse] {
-        if {$key ni {window stop allowance}} {
-            error "pulse option $key (known: window, stop, allowance)"
+        if {$key ni {window stop}} {
+            error "pulse option $key (known: window, stop)"
         }
-    }
-    set allowance {}
-    if {[dict exists $pulse allowance]} {
-        set allowance [dict get $pulse allowance]
-        set pulse [dict remove $pulse allowance]
     }
     set by_end [dict create]
     foreach item $pending {
         lassign $item vtune net
         dict lappend by_end $vtune $net
     }
-    set block [lubnis::netlist::loaded [lubnis::netlist::block $design $condition] $allowance]
+    set block [lubnis::netlist::block $design $condition]
     set runs [dict create]
     dict for {vtune nets} $by_end {
         dict set runs [lubnis::confirm::label $vtune] \

@@ -8,6 +8,8 @@ namespace eval lubnis::size {
     variable started 0
     variable cache [dict create]
     variable cache_path {}
+    variable sources [dict create]
+    variable library [file dirname [file normalize [info script]]]
 }
 package require md5
 
@@ -432,7 +434,7 @@ proc lubnis::size::batch {candidates cases tasks context jobs out} {
         lassign $task id name
         set key [md5::md5 -hex [list [dict get $candidates $id] [dict get $cases $name] \
             [dict get $context conditions [dict get $cases $name condition]] [dict get $context mismatch] \
-            [dict get $context tables]]]
+            [sources [dict get $context tables]]]]
         dict set keys $id $name $key
         if {[dict exists $cache $key]} {
             dict set known $id $name [dict get $cache $key]
@@ -463,6 +465,27 @@ proc lubnis::size::batch {candidates cases tasks context jobs out} {
         }
     }
     return $known
+}
+
+# What a cached figure also depends on: the text of the library the
+# workers run, and each table's size and time, so a changed model or a
+# rebuilt table misses the cache.
+proc lubnis::size::sources {tables} {
+    variable sources
+    if {[dict exists $sources $tables]} {
+        return [dict get $sources $tables]
+    }
+    set text {}
+    variable library
+    foreach path [lsort [glob -directory $library *.tcl]] {
+        set channel [open $path]
+        append text [read $channel]
+        close $channel
+    }
+    foreach path [lsort [glob -nocomplain -directory $tables *.tsv]] {
+        append text [file tail $path] [file size $path] [file mtime $path]
+    }
+    dict set sources $tables [md5::md5 -hex $text]
 }
 
 # Figures of earlier searches into this one, from the cache file of the
@@ -1011,52 +1034,15 @@ proc lubnis::size::spread {values} {
 }
 
 # FINALISTS
-# The transient path on the decay conditions at both allowance levels: one
-# ngspice run a condition and end, a 250 ns window, each run ended at its
-# first net past the stop. The decay is the worse level's.
-proc lubnis::size::transients {design targets tables jobs out} {
-    set point [candidate $design $targets]
-    set conditions [dict filter [dict get $targets resolved_conditions] script {name -} {
-        expr {$name in [dict get $targets decay_conditions]}
-    }]
-    if {[dict size $conditions] == 0} {
-        return {}
-    }
-    set pulse [dict create window [expr {1e-9 * [dict get $targets search window]}] stop [dict get $targets search stop]]
-    set found [dict create]
-    foreach {level amounts} [list first [dict get $point allowance] \
-            second [merge_amounts [dict get $point allowance] [dict get $point extra]]] {
-        set results [lubnis::workers::evaluate $design $conditions \
-            [dict create tables $tables transient 1 pulse [dict merge $pulse [dict create allowance $amounts]] \
-                model [dict create allowance $amounts]] \
-            $jobs [file join $out transient_$level]]
-        dict for {name result} $results {
-            set decay [dict get $result decay_ns]
-            set where [dict get $result worst_net]
-            if {[dict get $result stopped]} {
-                set decay [expr {[dict get $targets search stop] + 1e-3}]
-                set where stopped
-                foreach vtune [dict get $result ends] {
-                    dict for {net entry} [dict get $result end $vtune decays] {
-                        if {[dict get $entry decay_ns] ne {} && [dict get $entry decay_ns] > [dict get $targets search stop]} {
-                            set decay [dict get $entry decay_ns]
-                            set where [list $net $vtune]
-                        }
-                    }
-                }
-            }
-            if {![dict exists $found $name] || $decay > [dict get $found $name decay_ns]} {
-                dict set found $name [dict create decay_ns $decay where [concat $where $level]]
-            }
-        }
-    }
-    return $found
-}
-
 # The pulse test of many candidates at a few conditions, every net, both
 # allowance levels and both ends, one ngspice run each on up to JOBS
-# processes. Returns candidate -> condition -> decay_ns and where.
+# processes, a 250 ns window and each run stopped at its first net past
+# 200 ns. Returns candidate -> condition -> decay_ns and where, empty
+# without conditions.
 proc lubnis::size::pulse_decays {candidates names targets jobs out} {
+    if {$names eq {}} {
+        return [dict map {id point} $candidates {dict create}]
+    }
     set runs [dict create]
     set window [expr {1e-9 * [dict get $targets search window]}]
     set stop [dict get $targets search stop]
@@ -1423,7 +1409,8 @@ proc lubnis::size::size {targets root design_path tables jobs out forms} {
     set index 0
     foreach point [lrange $ranked 0 [expr {[dict get $targets search finalists] - 1}]] {
         incr index
-        set decays [transients [dict get $point design] $targets $tables $jobs [file join $out finalist_$index]]
+        set decays [dict get [pulse_decays [dict create 0 [candidate [dict get $point design] $targets]] \
+            [dict get $targets decay_conditions] $targets $jobs [file join $out finalist_$index]] 0]
         set figures [settle_decays [dict get $point figures] $decays]
         set margins [margins $figures $rows $chosen_form $cases [dict get $targets mismatch rows]]
         {*}$log "finalist $index from [dict get $point start]: [worst_line $margins $figures]"

@@ -1,6 +1,6 @@
 namespace eval lubnis::workers {
     variable script [file join [file dirname [file normalize [info script]]] worker.tcl]
-    variable option_keys {tables transient pulse model}
+    variable option_keys {tables transient pulse}
 }
 
 # CHECKS
@@ -23,8 +23,7 @@ proc lubnis::workers::check {conditions options jobs} {
     if {![dict exists $options tables]} {
         error "options have no tables folder"
     }
-    set options [dict merge {transient 0 pulse {} model {}} $options]
-    lubnis::nodal::evaluate_options [dict get $options model]
+    set options [dict merge {transient 0 pulse {}} $options]
     if {[dict get $options transient] ni {0 1}} {
         error "option transient is [dict get $options transient], not 0 or 1"
     }
@@ -107,8 +106,7 @@ proc lubnis::workers::serial {design conditions options out} {
                 set transient [list lubnis::nodal::transient $design $condition \
                     [file join $out $name] 1 [dict get $options pulse]]
             }
-            dict set results $name [lubnis::nodal::evaluate $design $condition [dict get $loaded $corner] \
-                $transient [dict get $options model]]
+            dict set results $name [lubnis::nodal::evaluate $design $condition [dict get $loaded $corner] $transient]
         } on error message {
             error "condition $name: $message"
         }
