@@ -99,7 +99,7 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - A 200-point sizer search takes 45 to 170 minutes on two cores.
      - serious
      - The design point is committed as a generated source, and CI runs `lubnis size --check` on it.
-     - design/neg_inductor.tcl is written by `lubnis size` and says so. CI's stage size runs `lubnis size --check`, the committed point at all 33 cases on the linear model (17 s on two cores), and fails on a figure past its tolerance or a met margin turned negative (size-6.1 to size-6.4, and size-7.1 with a stored prediction edited 0.25 % off against a 0.2 % tolerance). The search itself took 1658 s for 1033 candidates on eight jobs (doc/sizing.rst) and stays out of CI.
+     - design/neg_inductor.tcl is written by `lubnis size` and says so. CI's stage size runs `lubnis size --check`, the committed point at all 33 cases on the linear model (17 s on two cores), and fails on a figure past its tolerance or a met margin turned negative (size-6.1 to size-6.4, and size-7.1 with a stored prediction edited 0.25 % off against a 0.2 % tolerance). The search itself took 1682 s for 1033 candidates on eight jobs (doc/sizing.rst) and stays out of CI.
    * - R15
      - The NMOS cascode sits at V_SB = 0.84 V, where tables without a V_SB axis misplace source_n1 by more than its 0.1 to 0.2 V margin.
      - moderate

@@ -62,7 +62,7 @@ CI does not search. `lubnis size --check` evaluates the committed point at every
 Design point
 ------------
 
-`make size` from an empty build/size (run of 2026-12-21, log build/size/size.log) searched 1033 candidates in 1658 s on eight jobs and chose the tank-hold point that grew from the seventh study's point with the full-size bias1 replica (targets/starts/replica_full.tcl). Its finalist missed decay in the transients at ss, 85 °C, 3.0 V (bias1 at vtune 3.3 V, past the 250 ns window at the second allowance level), and one repair move, gate2's filter resistor back to its start length, closed it. Only these entries differ from that start:
+`make size` with no cached figure of the same library (run of 2026-12-21, log build/size/size.log) searched 1033 candidates in 1682 s on eight jobs and chose the tank-hold point that grew from the seventh study's point with the full-size bias1 replica (targets/starts/replica_full.tcl). Its finalist missed decay in the transients at ss, 85 °C, 3.0 V (bias1 at vtune 3.3 V, past the 250 ns window at the second allowance level), and one repair move, gate2's filter resistor back to its start length, closed it. Only these entries differ from that start:
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +347,7 @@ The model reads flatness 0.44 to 1.02 points low at 49 of the 50 rows and 0.2 po
 Speed
 -----
 
-From the same run, on eight jobs: the search evaluated 1033 candidates in 1658 s, about 12.8 core-s a candidate, each scored on the 9 to 12 cases that hold the least margins and the moves taken on all 33. The finalist's transients and its repair took 235 s more. One candidate at all 33 cases takes 31 core-s on the model (`lubnis size --check --jobs 1`, 0.94 s a case with both allowance levels, the offset spreads and the mismatch cases' currents), and 17 s on two cores. ngspice gives the tuning ratio, flatness, q_min and current at the 25 conditions in 3.0 core-s (`lubnis confirm --corners all --benches zin --jobs 1`), so on those figures the model is about eight times slower than ngspice. It earns its place on decay, where the modes give every net at both ends in the loop, and on the mismatch cases, which need the DC sensitivity of tank and port.
+From the same run, on eight jobs: the search evaluated 1033 candidates in 1682 s, about 13.0 core-s a candidate, each scored on the 9 to 12 cases that hold the least margins and the moves taken on all 33. The finalist's transients, its repair and the ngspice AC rows took 214 s more. One candidate at all 33 cases takes 31 core-s on the model (`lubnis size --check --jobs 1`, 0.94 s a case with both allowance levels, the offset spreads and the mismatch cases' currents), and 17 s on two cores. ngspice gives the tuning ratio, flatness, q_min and current at the 25 conditions in 3.0 core-s (`lubnis confirm --corners all --benches zin --jobs 1`), so on those figures the model is about eight times slower than ngspice. It earns its place on decay, where the modes give every net at both ends in the loop, and on the mismatch cases, which need the DC sensitivity of tank and port.
 
 Misses and next levers
 ----------------------

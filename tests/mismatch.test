@@ -366,23 +366,6 @@ namespace eval lubnis::test::mismatch {
         set ::env(PDK) $kit
     } -result {1 1}
 
-    test mismatch-4.8 {offsets give the sigma and mean of the op samples} -body {
-        set offsets [lubnis::mismatch::offsets $studied tt {1 2} [file join $output offsets] 2]
-        set figures [samples pair {1 2}]
-        set results {}
-        foreach {offset upper lower} {tank tank bref port port bias2} {
-            foreach end {vtune0 vtune3p3} {
-                set first [expr {[dict get $figures 1 op.$end.$upper.v] - [dict get $figures 1 op.$end.$lower.v]}]
-                set second [expr {[dict get $figures 2 op.$end.$upper.v] - [dict get $figures 2 op.$end.$lower.v]}]
-                lappend results [near [dict get $offsets $offset $end] [expr {abs($first - $second) / sqrt(2)}] 1e-12] \
-                    [near [dict get $offsets mean $offset $end] [expr {($first + $second) / 2}] 1e-12]
-            }
-        }
-        list [lsort [dict keys $offsets]] $results \
-            [message {lubnis::mismatch::offsets $studied tt 1 [file join $output offsets] 1}] \
-            [message {lubnis::mismatch::offsets $studied nocondition {1 2} [file join $output offsets] 1}]
-    } -match glob -result {{mean port tank} {1 1 1 1 1 1 1 1} {offsets need two seeds or more, not 1} {no condition nocondition (known: tt, ff_cold, *)}}
-
     # COMMAND
     test mismatch-5.1 {the command writes the figures with their generator and the summary} -body {
         set out [file join $output command]

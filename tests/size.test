@@ -268,11 +268,6 @@ namespace eval lubnis::test::size {
         lubnis::size::thresholds
     } -result {nmos 8.200e-03 pmos 1.200e-02}
 
-    test size-5.5 {a sample spread needs two values and numbers} -body {
-        list [format %.6f [lubnis::size::spread {1.0 2.0 4.0}]] [failure {lubnis::size::spread {1.0}}] \
-            [failure {lubnis::size::spread {1.0 x}}]
-    } -result {1.527525 {1 {a spread needs two values or more, not 1}} {1 {sample value is 'x', not a number}}}
-
     # CHECK
     proc stored {} {
         dict create coefficient 1.3 sigmas 3.5 allowance {wiring 10e-15 second 15e-15} cases {

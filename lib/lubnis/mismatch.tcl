@@ -316,31 +316,6 @@ proc lubnis::mismatch::summary {figures {limits {}}} {
     return $summary
 }
 
-# OFFSETS
-proc lubnis::mismatch::offsets {design condition seeds out jobs} {
-    variable root
-    variable offsets
-    set known [lubnis::spec::conditions $root]
-    if {![dict exists $known $condition]} {
-        error "no condition $condition (known: [join [dict keys $known] {, }])"
-    }
-    if {[llength $seeds] < 2} {
-        error "offsets need two seeds or more, not [llength $seeds]"
-    }
-    set figures [run $design [dict create $condition [dict get $known $condition]] $seeds op $out $jobs]
-    set found [dict get [summary $figures] $condition]
-
-    # sigmas, then means
-    set result [dict create]
-    foreach offset [dict keys $offsets] {
-        foreach end [ends] {
-            dict set result $offset $end [dict get $found $offset $end sigma]
-            dict set result mean $offset $end [dict get $found $offset $end mean]
-        }
-    }
-    return $result
-}
-
 # TABLE
 proc lubnis::mismatch::table {summary limits} {
     variable extremes

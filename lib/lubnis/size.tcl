@@ -985,7 +985,7 @@ proc lubnis::size::calibrate {design condition_name targets tables jobs out} {
         set end [lubnis::confirm::label $vtune]
         foreach net {tank port} {
             set values [lmap seed $seeds {dict get $simulated $condition_name $seed op.$end.$net.v}]
-            set sigma [spread $values]
+            set sigma [dict get [lubnis::mismatch::statistics $values] sigma]
             set model [dict get $result end $vtune spreads $net sigma]
             set ratio [expr {$sigma / $model}]
             dict set found $net $vtune [dict create simulated $sigma model $model ratio $ratio]
@@ -1016,23 +1016,6 @@ proc lubnis::size::thresholds {} {
     return $found
 }
 
-# Sample standard deviation.
-proc lubnis::size::spread {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "a spread needs two values or more, not $count"
-    }
-    set mean 0.0
-    foreach value $values {
-        set mean [expr {$mean + [number $value "sample value"] / $count}]
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    expr {sqrt($sum / ($count - 1))}
-}
-
 # FINALISTS
 # The pulse test of many candidates at a few conditions, every net, both
 # allowance levels and both ends, one ngspice run each on up to JOBS
@@ -1044,6 +1027,7 @@ proc lubnis::size::pulse_decays {candidates names targets jobs out} {
         return [dict map {id point} $candidates {dict create}]
     }
     set runs [dict create]
+    set ends [dict create]
     set window [expr {1e-9 * [dict get $targets search window]}]
     set stop [dict get $targets search stop]
     dict for {id point} $candidates {
@@ -1056,6 +1040,7 @@ proc lubnis::size::pulse_decays {candidates names targets jobs out} {
                     second [merge_amounts [dict get $point allowance] [dict get $point extra]]] {
                 set loaded [lubnis::netlist::loaded $block $amounts]
                 foreach vtune {0.0 3.3} {
+                    dict set ends [lubnis::confirm::label $vtune] $vtune
                     dict set runs $id.$name.$level.[lubnis::confirm::label $vtune] [list $condition \
                         [dict create pulse [dict create nets $nets ends [list $vtune] window $window stop $stop]] $loaded]
                 }
@@ -1071,7 +1056,7 @@ proc lubnis::size::pulse_decays {candidates names targets jobs out} {
                 continue
             }
             if {![dict exists $found $id $name] || $value > [dict get $found $id $name decay_ns]} {
-                dict set found $id $name [dict create decay_ns $value where [list $net $end $level]]
+                dict set found $id $name [dict create decay_ns $value where [list $net [dict get $ends $end] $level]]
             }
         }
     }
