@@ -7,7 +7,7 @@ CORNERS = tt ff_cold ss_hot ss_cold
 SPECS = signoff/neg_inductor.limits.toml,targets/crossings.toml
 TABLES = $(foreach corner,$(CORNERS),$(foreach device,nfet_g5v0d10v5 pfet_g5v0d10v5 varactor,build/tables/$(device)_$(corner).tsv))
 
-.PHONY: all tables reduced-tables paper-example paper-figure stability-grid crosscheck model model-crosscheck confirmation conditions bench size size-check size-confirm mismatch mismatch-kept schematic layout signoff unit test clean
+.PHONY: all tables reduced-tables paper-example paper-figure stability-grid crosscheck model model-crosscheck confirmation conditions bench size size-check size-confirm mismatch mismatch-kept schematic benches-schematic layout signoff unit test clean
 
 all: signoff
 
@@ -101,16 +101,42 @@ mismatch-kept:
 	bin/lubnis mismatch --corners $(MISMATCH_CONDITIONS) --seeds $(KEPT_SEEDS) --benches op,zin --out build/mismatch-kept
 
 # SCHEMATIC
-schematic: build/xschem/inverter_pair.spice
+SCHEMATIC_CELLS = inverter_pair bias_replica cascode_bias tank_hold hpf_gate1 hpf_gate2 varactor
+NETLISTING = xschem/xschemrc xschem/netlist.sh lib/lubnis/design.tcl $(DESIGN)
 
-build/xschem/inverter_pair.spice: xschem/inverter_pair.sch xschem/inverter_pair.sym xschem/xschemrc xschem/netlist.sh lib/lubnis/design.tcl $(DESIGN)
-	bash xschem/netlist.sh inverter_pair
+schematic: build/xschem/neg_inductor.spice $(foreach cell,$(SCHEMATIC_CELLS),build/xschem/$(cell).spice)
+
+build/xschem/neg_inductor.spice: xschem/neg_inductor.sch xschem/neg_inductor.sym $(foreach cell,$(SCHEMATIC_CELLS),xschem/$(cell).sch xschem/$(cell).sym) $(NETLISTING)
+	bash xschem/netlist.sh neg_inductor
+
+$(foreach cell,$(SCHEMATIC_CELLS),build/xschem/$(cell).spice): build/xschem/%.spice: xschem/%.sch xschem/%.sym $(NETLISTING)
+	bash xschem/netlist.sh $*
 
 # LAYOUT
 layout: build/gds/inverter_pair.gds
 
 build/gds/inverter_pair.gds build/mag/inverter_pair.mag &: layout/inverter_pair.tcl layout/build.tcl lib/lubnis/design.tcl $(DESIGN)
 	LUBNIS_CELL=inverter_pair $(MAGIC) layout/build.tcl </dev/null
+
+# BENCHES ON THE SCHEMATIC
+# The block's benches on its schematic at the three corners, the figures of
+# doc/benches.rst. signoff sim judges a pair row kept to one corner at every
+# corner it runs and then exits 1, so the pair runs are held to their figure
+# line instead of their status.
+BENCH_CORNERS = tt ff_cold ss_hot
+
+benches-schematic: schematic
+	mkdir -p build/benches-schematic
+	for corner in $(BENCH_CORNERS); do \
+		for bench in zin tune supply; do \
+			signoff sim signoff/neg_inductor.toml $$bench --schematic --corner $$corner \
+				> build/benches-schematic/$${bench}_$$corner.txt || exit 1; \
+		done; \
+		signoff sim signoff/neg_inductor.toml pair --schematic --corner $$corner \
+			> build/benches-schematic/pair_$$corner.txt; \
+		grep -q "^pair $$corner: gm1_ms=" build/benches-schematic/pair_$$corner.txt || exit 1; \
+	done
+	grep -h '^[a-z]* [a-z_]*:' build/benches-schematic/*.txt
 
 # SIGN-OFF
 signoff: schematic layout

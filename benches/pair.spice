@@ -4,13 +4,19 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* CASCODE BIAS
+* The block's own vcn and vcp branches, on a supply of their own so that
+* idd_ma is the pair's current alone.
+vdd_bias vdd_bias 0 {vdd}
+xbias vcn vcn_source vcp vcp_source vdd_bias vss cascode_bias
+
 * HELD INPUTS AND OUTPUTS
 vinput1 gate1 0 dc 0 ac 0
 voutput1 tank 0 dc 0 ac 0
 vinput2 gate2 0 dc 0 ac 0
 voutput2 port 0 dc 0 ac 0
 
-xdut gate1 tank gate2 port vdd vss inverter_pair
+xdut gate1 tank gate2 port vcn vcp source_n1 source_p1 vdd vss inverter_pair
 
 .control
 * TRIP POINTS

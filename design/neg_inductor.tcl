@@ -31,10 +31,6 @@ dict create \
     vcp_source_resistor {w 0.69 l 4.46} \
     vcp_capacitor {w 12.1 l 12.1} \
     replica2_capacitor {w 28.8 l 28.8 count 3} \
-    inverter_pair {
-        inverter1 {l 1 wn 26 wp 66 fingers_n 4 fingers_p 4}
-        inverter2 {l 1 wn 26 wp 66 fingers_n 4 fingers_p 4}
-    } \
     predictions {
         targets targets/neg_inductor.tcl
         allowance {wiring 10e-15 second 15e-15}

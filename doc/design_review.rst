@@ -19,12 +19,12 @@ Findings of the first review
      - A replica scaled by width trips 11 mV away from the 26/66 µm inverters. With a DC gain near 57, tank and port then rest at 0.97 V (tt) and 0.82 V (ff_cold) against a 1.54 V bias, and flatness at ff_cold goes from 13.4 % to 20.2 %.
      - serious
      - Each replica is built from the main inverters' unit finger. The sizer solves the DC point of every node. The supply bench prints tank and port against their bias nets.
-     - Partly. The nodal model solves the DC point of every node of the studied tank-hold point from the tables, and tests/nodal.test (nodal-5) holds it against an ngspice operating point of the same netlist at tt, ff_cold, ss_hot and ss, -40 °C, 3.0 V: nodes within 10 mV and currents within 5 %, with the tank (11 to 20 mV off at three of the four) and the narrow bref reference's current (6 to 8 %) as listed misses whose causes are in doc/model.rst. The pair bench prints each inverter's own trip point, and the tables' trip point is within 1 mV of a DC sweep of inverter_pair (tables-7.4). The replica cell and the supply bench are not built (steps 5 and 6, lubnis:schematic, lubnis:benches).
+     - The nodal model solves the DC point of every node from the tables, and tests/nodal.test (nodal-5) holds it against an ngspice operating point of the studied point at tt, ff_cold, ss_hot and ss, -40 °C, 3.0 V, with the tank's 11 to 20 mV as a listed miss (doc/model.rst). The supply bench prints tank against bref and port against bias2 at both ends, and on the schematic of the design point at the three corners (doc/benches.rst) the tank sits 28 to 128 mV below the model's DC point and the port 5 mV off bias2. The cause is the bias1 replica, drawn at 1.44 times inverter 1 with wider fingers, which trips 0.9 to 3.0 mV above inverter 1 in ngspice while the per-µm tables see no difference. The 200-sample mismatch run in ngspice carries it and misses no row. The pair bench prints each inverter's own trip point, and the tables' trip point of inverter 2 is within 5 mV of a DC sweep of inverter_pair (tables-7.4). The check on the extracted block belongs to the layout (lubnis:model-agreement).
    * - R2
      - A 1 mA pulse into gate1 decays in 277 ns and one into the shared bias net in 474 ns, against 200 ns. Inverter 1's Miller capacitance puts about 2 pF on gate1 behind 50 kΩ.
      - serious
      - One decoupled bias net per filter. The sizer predicts the slowest pole and its port residue for every labelled net. The pulse bench measures against a pulse-free run and prints a fitted tail time constant.
-     - Partly. `lubnis model --nodal` predicts every pole with its amplitude at the port for a 100 fC kick into every net of the net table, and `make confirmation` sets the prediction beside the pulse test of the same netlist in ngspice at the three corners (doc/model.rst): 50, 118 and 65 ns at tt, ff_cold and ss_hot on the studied point. The sizer's decay constraint, the pulse bench and the fitted tail time constant are not built (lubnis:sizer, lubnis:benches, neg_inductor:spec:decay).
+     - Partly. `lubnis model --nodal` predicts every pole with its amplitude at the port for a 100 fC kick into every net of the net table, and `make confirmation` sets the prediction beside the pulse test of the same netlist in ngspice at the three corners (doc/model.rst): 50, 118 and 65 ns at tt, ff_cold and ss_hot on the studied point. The sizer holds decay on the model in its search and by the pulse test on its finalist (doc/sizing.rst). The pulse bench and the fitted tail time constant are not built (lubnis:benches, neg_inductor:spec:decay).
    * - R3
      - The first cut gives a tuning ratio of 1.47 at tt, 16 % flatness at tt, 22 % at ss_hot and q_min 2.8 at ff_cold. No symmetric plain-inverter point passed all three rows at all three corners.
      - serious
@@ -34,7 +34,7 @@ Findings of the first review
      - With inverter 1's NMOS at a third of its width the block is dead but linear, so large_signal passes (0.2 % against 10 %), and the trapezoidal large bench aborts.
      - serious
      - The fault is caught by q_band and by the g_m row of inverter_pair. The large-signal catch stays a listed miss.
-     - The g_m half runs now. The faults nfet_narrowed_inverter1 and nfet_narrowed_inverter2 (tests/faults/) narrow each NMOS to 8.68 µm, and `signoff run` catches them on pair_gm1 and pair_gm2 (1.65 mS at ss_hot against 2.5 mS). The q_band entry needs the zin bench (lubnis:fault:nfet_narrowed).
+     - Partly. The faults nfet_narrowed_inverter1 and nfet_narrowed_inverter2 (tests/faults/) narrow one main-inverter NMOS each to 5.2 µm of 15.6 µm, and `signoff run` catches them on pair_gm1_tt and pair_gm2_tt (2.04 and 1.99 mS against 2.339 and 2.730 mS). On the block's schematic either patch drives its output to a rail and q_min falls to 0.34 to 0.98 at the three corners (doc/benches.rst). The q_band entry waits for the drawn block, because signoff judges q_band on its extracted netlist (lubnis:fault:nfet_narrowed), and the large bench is not built (lubnis:benches).
    * - R5
      - At 0.95 times the exact R boundary a stable load needs 1.15 µs to reach 1 %, so a 1 µs window cannot tell it from an unstable one.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - Benches alone are 70 to 90 CPU minutes, which is 35 to 45 minutes on two cores before DRC and LVS.
      - serious
      - Budget on two cores. One ngspice process per bench and corner, a relaxed pulse step, CACE at tt on a reduced row set in CI, and stage times printed by CI.
-     - .ci/run prints the time of every stage (tests/stages.sh). The pinned two-core run of .ci/run on the commit that added inverter_pair is given in that change's note. The five benches and CACE are not built, so the budget that R7 worries about is not reached yet.
+     - .ci/run prints the time of every stage (tests/stages.sh). zin, tune and supply run as one ngspice process a corner, with both vtune ends or all 13 tune points inside .control, and the pair bench as one a corner and supply. The pulse and large benches and CACE are not built, so the budget that R7 worries about is not reached yet.
    * - R8
      - Q at 100 MHz is ill-conditioned (Re Z_in crosses zero there), so 25 fF of wiring moves it by 22 %, and the sizer's current was predicted at 1.65 V instead of the 1.553 V trip point.
      - serious
@@ -59,7 +59,7 @@ Findings of the first review
      - With a filter resistor removed the gate has no DC path, and the rows fail only because of where ngspice's fallback ramp stopped.
      - moderate
      - A 1 TΩ shunt on every node, and the supply bench prints each gate against its bias net.
-     - Partly. signoff/neg_inductor.toml sets rshunt=1e12 for every simulation. The supply bench and the hpf_resistor_open fault are not built (lubnis:benches, lubnis:fault:hpf_resistor_open).
+     - signoff/neg_inductor.toml sets rshunt=1e12 for every simulation, and the supply bench prints gate1 - bias1 and gate2 - bias2 at both ends. tests/filter_open.test takes each filter resistor out of a copy of the schematic (tests/faults/hpf_gate1_resistor_open_schematic.patch and hpf_gate2) and runs the supply bench at tt, ff_cold and ss_hot: the opened gate sits 1.56 to 1.60 V off its bias and the other gate within 1 mV of its own, against under 1 µV for the intact block. The layout fault hpf_resistor_open belongs to the layout (lubnis:fault:hpf_resistor_open).
    * - R10
      - The plan quoted 5.7 nH for the L boundary of the paper example, and the Routh entry changes sign at 5.849 nH.
      - moderate
@@ -74,7 +74,7 @@ Findings of the first review
      - The block oscillates with the port open and when driven from 50 Ω through the fixture.
      - moderate
      - Every bench drives the port from an ideal source, and the datasheet warns against a 50 Ω instrument.
-     - Not built (step 5, lubnis:benches, and the stability study, lubnis:stability-grid).
+     - Partly. The zin, tune and supply benches drive the port from an ideal current source through the 1 µF fixture and take Z_in at the pin, and the pair bench holds its outputs with ideal sources. tests/benches.test holds their figures to hand values on reference networks. The large bench's ideal voltage drive, the datasheet's warning and the 50 Ω case of the stability study are not built (lubnis:benches, lubnis:views, lubnis:stability-grid).
 
 Findings of the later rounds
 ----------------------------
@@ -94,7 +94,7 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - With inverter 1's NMOS at a third of its width the servo re-centres it, so q_band does not fail, and a patch on the shared unit finger moves the replica with it.
      - serious
      - The patch names one main-inverter instance, and the pair rows hold each inverter's g_m.
-     - Partly. nfet_narrowed_inverter1 and nfet_narrowed_inverter2 patch one inverter each of inverter_pair and fail pair_gm1 and pair_gm2. The drawn cascoded form is not built (lubnis:fault:nfet_narrowed).
+     - Partly. inverter_pair is drawn in the cascoded form of the design point, and the pair bench biases inverter 1's cascodes from the block's cascode_bias cell. The pair rows hold each inverter's g_m at 0.8 times the design point's own prediction at each corner (pair_gm1_tt to pair_gm2_ss_hot, tests/pair_rows.test holds the bounds to `bin/lubnis model --nodal`). nfet_narrowed_inverter1 and nfet_narrowed_inverter2 patch the design point's inverter1 and inverter2 alone, so the replicas keep their sizes, and fail pair_gm1_tt and pair_gm2_tt. In the tank-hold form the narrowed NMOS drives the tank to a rail instead of being re-centred (doc/benches.rst). The q_band entry and the large-signal figure under the fault wait for the drawn block and the large bench (lubnis:fault:nfet_narrowed, lubnis:benches).
    * - R14
      - A 200-point sizer search takes 45 to 170 minutes on two cores.
      - serious
@@ -104,7 +104,7 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - The NMOS cascode sits at V_SB = 0.84 V, where tables without a V_SB axis misplace source_n1 by more than its 0.1 to 0.2 V margin.
      - moderate
      - V_SB is a table axis, and the sizer's source nodes are checked against an ngspice operating point to 20 mV.
-     - Partly. The transistor tables carry V_SB from 0 to 2 V in 0.25 V steps, with g_mb and csb (tables-8). The nodal model's cascode sources (source_n1, source_p1 and the replica's) are within 5 mV of an ngspice operating point at tt, ff_cold, ss_hot and ss, -40 °C, 3.0 V (tests/nodal.test, nodal-5), against 20 mV. Ranking degeneration by its simulated spread belongs to the sizer (lubnis:sizer).
+     - Partly. The transistor tables carry V_SB from 0 to 2 V in 0.25 V steps, with g_mb and csb (tables-8). The nodal model's cascode sources (source_n1, source_p1 and the replica's) are within 5 mV of an ngspice operating point at tt, ff_cold, ss_hot and ss, -40 °C, 3.0 V (tests/nodal.test, nodal-5), against 20 mV. The sizer does not search degeneration yet (doc/sizing.rst), so its simulated spread is not ranked.
    * - R16
      - 100 fC kicks small nets by volts, so the linear decay predictor misreads them, and a servo capacitor node had not decayed within 1 µs.
      - moderate
@@ -114,7 +114,7 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - One hpf cell cannot hold two filter values, and a patch on it opens both resistors.
      - moderate
      - Two cells, hpf_gate1 and hpf_gate2, and a fault that opens one named resistor.
-     - Not built (lubnis:layout, lubnis:fault:hpf_resistor_open).
+     - Partly. The schematic has two cells, hpf_gate1 and hpf_gate2, each reading its own capacitor and resistor from the design point (tests/schematic.test), and taking one resistor out of either moves only that gate off its bias (tests/filter_open.test). Their layouts and the layout fault belong to the layout (lubnis:layout, lubnis:fault:hpf_resistor_open).
    * - R18
      - Over 200 mismatch samples the tank sits 174 mV sigma from bref, and the worst sample gives a tuning ratio of 1.464, while the first 30 seeds pass.
      - serious
@@ -180,12 +180,12 @@ Cases of the second reading
      - where it is held
    * - S1
      - The specification's supply range is 3.0 to 3.6 V, but all three corners run at 3.3 V, and g_m follows the supply because the inverters are not regulated.
-     - The case holds in direction and is smaller than stated. The stretch rows pair_gm1_supply_range and pair_gm2_supply_range of `signoff run` give, on the extracted inverter_pair, g_m from 3.43 mS at 3.3 V to 2.93 mS at 3.0 V at tt (14.6 % lower, where the case expected 23 %) and from 2.82 to 2.43 mS at ss_hot, below the 2.5 mS first-cut budget. g_m squared, which sets |L_neg|, falls 27 %.
+     - The case holds in direction and is smaller than stated. On the first cut the stretch rows pair_gm1_supply_range and pair_gm2_supply_range of `signoff run` gave g_m from 3.43 mS at 3.3 V to 2.93 mS at 3.0 V at tt (14.6 % lower, where the case expected 23 %). On the redrawn inverter_pair the cascoded inverter 1 moves less: 2.93 to 2.81 mS at tt and 2.29 to 2.22 mS at ss_hot (4 %), and inverter 2 at L 0.6 µm 3.35 to 3.00 mS (10 %) and 2.83 to 2.54 mS.
      - The stretch rows print it on every run. The block's binding figures at 3.0 and 3.6 V belong to the crossings run, whose pending row lubnis:crossings now names them.
    * - S2
      - Nothing in the specification fixes the filter at 50 kΩ and 3.5 MHz, yet the plan rules it out as a lever although it sets the decay mode.
      - The case is right about the limits file, which has no filter row. Nothing was simulated, because the filter is not built.
-     - The sizer takes R_hpf and C_hpf as variables, starting from the paper's values and judged on every binding row with decay (pending row lubnis:sizer).
+     - The sizer takes each filter's resistor and capacitor as variables of targets/neg_inductor.tcl, judged on every binding row with decay (doc/sizing.rst).
    * - S3
      - Mismatch is checked only through |L_neg| at 100 MHz, which hardly moves when a trip-point offset halves R_B and opens the flatness error.
      - A 30-sample mismatch run of the pair bench at tt (`signoff sim signoff/neg_inductor.toml pair --samples 30`) gives a trip-point sigma of 1.1 mV for one 26/66 µm inverter. A one-finger replica has a quarter of the area, so about 2.2 mV, and the difference about 2.5 mV sigma. Times a gain of 50, that is 0.12 V sigma at tank or port, so the 12 mV case is a 5 sigma die and a 3 sigma die moves the tank by 0.4 V. The case holds.
@@ -196,7 +196,9 @@ Changes to the plan
 
 The schematic reads its sizes from the design point at netlist time (xschem's tcleval), so the step that writes sizes into xschem/\*.sch is not needed. A resize is a change of design/neg_inductor.tcl alone, and tests/schematic.test shows a changed design point reaching the netlist.
 
-The design point now holds the studied tank-hold point with its form named, and the drawn inverter_pair cell keeps the first cut under its own entry until it is redrawn with the cascodes (pending rows lubnis:schematic and lubnis:layout). The pair rows and the nfet_narrowed faults therefore still judge the first cut.
+The design point holds the tank-hold point that the sizer wrote, and every cell reads its parts from it. inverter_pair is redrawn in the cascoded form, in schematic and layout, and its first-cut entry is gone. The pair bench biases the cascodes from the block's own cascode_bias cell, which is not laid out yet, so the pair rows are judged on the schematic until it is (pending rows neg_inductor:spec:pair_*).
+
+Every pulsed net of the net table is a pin of the cell that holds it, so all of them are nets of the top cell neg_inductor and are reached as xdut.NET, in the schematic and in the top cell's labels alike.
 
 ngspice turns the kit's res_xhigh_po body into a behavioural source and drops its temperature coefficients, so in every simulation at a flat condition the body resistance does not move with temperature (doc/model.rst). The studies' reading of degeneration, in which the resistor's -2.5e-3/K nearly cancels the corners' spread of g_m, cannot be seen in signoff's simulations. The model and lubnis confirm put the law back at the 12 kit-law conditions by lengthening each body (R20).
 

@@ -141,7 +141,7 @@ The margin table below is the one `make size` prints, value and margin of every 
     tt_tank_low_port_low             2.113 +41%         9.664 +36%         4.466 +49%         .                  .                  0.212 +106%       
     worst margin -4.4 % on flatness at ss_hot_3v0: L below its 100 MHz value at 200 MHz, vtune 3.3 (port and gate1 capacitance against |L_neg| at the high end) (figure from ngspice, place from the model)
 
-The point misses flatness at ss, 85 °C, 3.0 V by 0.67 points (15.67 %) and with the kit's law (15.59 %), both at 200 MHz and vtune 3.3 V, where |L_neg| is largest (about 920 nH) and the port and gate1 carry the allowance. The model gave 14.94 % and 14.89 % there, so the search closed the row with 0.4 % of margin that ngspice does not keep. Every other row holds at every case, with thin margins on the current at ff, -40 °C, 3.6 V (5.95 mA model, 5.81 mA ngspice), on q_min with the tank 3.5 sigma low at ff_cold (3.015) and on the tuning ratio with the tank 3.5 sigma high at ss, -40 °C, 3.6 V (1.507). The rows stay on signoff/pending (neg_inductor:spec:flatness), and design/neg_inductor.tcl names the miss in its first line. The nfet_narrowed fault patches edit the inverter_pair entry of this file, so a design point written anew needs them written again from its lines.
+The point misses flatness at ss, 85 °C, 3.0 V by 0.67 points (15.67 %) and with the kit's law (15.59 %), both at 200 MHz and vtune 3.3 V, where |L_neg| is largest (about 920 nH) and the port and gate1 carry the allowance. The model gave 14.94 % and 14.89 % there, so the search closed the row with 0.4 % of margin that ngspice does not keep. Every other row holds at every case, with thin margins on the current at ff, -40 °C, 3.6 V (5.95 mA model, 5.81 mA ngspice), on q_min with the tank 3.5 sigma low at ff_cold (3.015) and on the tuning ratio with the tank 3.5 sigma high at ss, -40 °C, 3.6 V (1.507). The rows stay on signoff/pending (neg_inductor:spec:flatness), and design/neg_inductor.tcl names the miss in its first line. The nfet_narrowed fault patches edit the inverter1 and inverter2 entries of this file, so a design point written anew needs them written again from its lines.
 
 The plain form's best point misses several rows, on the model's figures: the tuning ratio with the tank high at ss, -40 °C, 3.6 V (1.18), flatness at ff, 85 °C, 3.6 V with the law (18.1 %) and decay at ss, -40 °C, 3.6 V with the law (218 ns) among them. Without the cascode its tank has no DC hold of its own, so the same offset moves the tank further.
 

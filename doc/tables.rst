@@ -75,7 +75,7 @@ A lookup interpolates linearly in every axis and fails outside the grid, because
    * - `lubnis trip NMOS PMOS wn=UM wp=UM ln=UM lp=UM vdd=V`
      - the inverter's trip point, where input and output are equal
 
-The trip point of inverter 1 from the tables is within 1 mV of a DC sweep of the inverter_pair schematic at every corner (tables-7.4).
+The trip point of the design point's inverter 2 from the tables is within 5 mV of a DC sweep of the inverter_pair schematic at tt, ff_cold and ss_hot (3.5, 4.8 and 1.9 mV, tables-7.4).
 
 .. list-table::
    :header-rows: 1

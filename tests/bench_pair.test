@@ -65,25 +65,32 @@ namespace eval ::bench_pair {
         puts $channel $output
         close $channel
 
+        # Tcl reads nan and inf as doubles, so a figure must be a plain
+        # decimal number or it counts as garbled.
         set errors {}
+        set garbled {}
         set figures [dict create]
         foreach line [split $output \n] {
             if {[regexp -nocase {\merror\M} $line]} {
                 lappend errors $line
             }
-            if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]
-                    && [string is double -strict $value]} {
-                dict lappend figures $name $value
+            if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+                if {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+                    dict lappend figures $name $value
+                } else {
+                    lappend garbled $line
+                }
             }
         }
-        set run [dict create status $status errors $errors figures $figures]
+        set run [dict create status $status errors $errors garbled $garbled figures $figures]
         dict set runs $reference $run
         return $run
     }
 
     proc failed {run} {
         variable names
-        if {[dict get $run status] != 0 || [llength [dict get $run errors]] > 0} {
+        if {[dict get $run status] != 0 || [llength [dict get $run errors]] > 0
+                || [llength [dict get $run garbled]] > 0} {
             return 1
         }
         foreach name $names {
@@ -165,6 +172,11 @@ namespace eval ::bench_pair {
     test bench_pair-3.2 {a wrong port count fails the run} -body {
         failed [simulate pair_reference_garbled.spice]
     } -result 1
+
+    test bench_pair-3.3 {an output with no conductance gives no finite gain and fails the run} -body {
+        set run [simulate pair_reference_open_output.spice]
+        list [failed $run] [dict exists $run figures gain1]
+    } -result {1 0}
 }
 
 cleanupTests

@@ -43,9 +43,8 @@ namespace eval lubnis::test::design {
     test design-1.1 {the committed design point reads with every size} -body {
         set design [lubnis::design::load [file join $root design neg_inductor.tcl]]
         list [dict get $design form] [dict get $design inverter1 wn] [dict get $design cascode1 wp] \
-            [lubnis::design::size $design inverter_pair inverter2 wp] \
-            [lubnis::design::size $design inverter_pair inverter2 fingers_n]
-    } -result {tank_hold 15.6 55 66 4}
+            [lubnis::design::size $design inverter2 wp] [lubnis::design::size $design inverter2 fingers_n]
+    } -result {tank_hold 15.6 55 39.6 2}
 
     test design-1.2 {a missing file fails} -body {
         lindex [failure [file join $output missing.tcl]] 0
@@ -53,7 +52,7 @@ namespace eval lubnis::test::design {
 
     test design-1.3 {a missing PMOS width fails and names it} -body {
         failure [file join $cases design_garbled.tcl]
-    } -match glob -result {1 {*has no inverter_pair inverter1 wp}}
+    } -match glob -result {1 {*has no inverter1 wp}}
 
     test design-1.4 {zero fingers fail} -body {
         failure [file join $cases design_zero_fingers.tcl]
@@ -84,6 +83,22 @@ namespace eval lubnis::test::design {
     test design-2.3 {the layout script fails on a missing design and writes no GDS} -body {
         layout missing [file join $output missing.tcl]
     } -result {1 0}
+
+    test design-2.4 {the layout script draws odd and unequal finger counts} -body {
+        set design [lubnis::design::load [file join $cases design_narrow.tcl]]
+        dict set design inverter1 fingers_n 1
+        dict set design inverter1 fingers_p 3
+        dict set design cascode1 fingers_n 3
+        dict set design cascode1 fingers_p 5
+        dict set design inverter2 fingers_n 3
+        dict set design inverter2 fingers_p 1
+        file mkdir $output
+        set path [file join $output design_odd_fingers.tcl]
+        set file [open $path w]
+        puts $file [list dict create {*}$design]
+        close $file
+        layout odd_fingers $path
+    } -result {0 1}
 
     cleanupTests
 }

@@ -614,7 +614,7 @@ namespace eval lubnis::test::nodal {
 
     test nodal-7.4 {a garbled design point fails and names the size} -body {
         command -- --design [file join $cases design_garbled.tcl]
-    } -result [list 1 "lubnis: [file join $cases design_garbled.tcl] has no inverter_pair inverter1 wp"]
+    } -result [list 1 "lubnis: [file join $cases design_garbled.tcl] has no inverter1 wp"]
 
     test nodal-7.5 {a kit named nokit fails} -body {
         command PDK=nokit --

@@ -60,11 +60,6 @@ namespace eval lubnis::test::rules {
                 dict set design $part [lubnis::rules::quantise_part $kind [dict get $design $part]]
             }
         }
-        dict for {cell parts} $lubnis::design::cells {
-            dict for {part kind} $parts {
-                dict set design $cell $part [lubnis::rules::quantise_part $kind [dict get $design $cell $part]]
-            }
-        }
         return $design
     }
 

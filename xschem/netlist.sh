@@ -63,6 +63,26 @@ if grep -q '^\.end$' "$output_dir/$partial"; then
   fail "netlist has a .end line"
 fi
 
+# HIERARCHY
+# xschem writes an empty .subckt for a symbol whose schematic it cannot
+# open, so an empty cell fails here, as does a called cell without one.
+hierarchy=$(awk '
+  /^\.subckt / { cell = $2; defined[cell] = 1; devices[cell] = 0; subckts++; next }
+  /^\.ends/ { cell = ""; ends++; next }
+  /^[xX]/ {
+    if (cell != "") devices[cell]++
+    for (field = 2; field <= NF && $field !~ /=/; field++) called = $field
+    if (called !~ /^sky130_fd_pr__/) used[called] = 1
+  }
+  END {
+    if (subckts != ends) print subckts " .subckt lines and " ends " .ends lines"
+    for (name in used) if (!(name in defined)) print "no .subckt " name
+    for (name in devices) if (devices[name] == 0) print "an empty .subckt " name
+  }' "$output_dir/$partial" | sort)
+if [[ -n $hierarchy ]]; then
+  fail "netlist has ${hierarchy//$'\n'/, }"
+fi
+
 mv "$output_dir/$partial" "$netlist"
 rm -f "$problems"
 echo "$netlist"

@@ -19,23 +19,66 @@ namespace eval lubnis::schematic {
   variable root [file dirname [file dirname [file normalize [info script]]]]
   variable cache {}
   variable problems {}
+
+  # bottom plate (c1) of each capacitor as drawn
+  variable bottoms {
+    filter1_capacitor gate1 filter2_capacitor gate2 tank_capacitor vss
+    vcn_capacitor vss vcp_capacitor vdd replica2_capacitor vss
+  }
+  variable undrawn {replica1_capacitor degeneration1 degeneration2}
 }
 source [file join $lubnis::schematic::root lib lubnis design.tcl]
 
-# Called from tcleval() in the device attributes. A Tcl error there leaves a
-# bare ? in the netlist and exit status 0, so a bad design point is returned
-# as ERROR and kept in problems for the netlisting script.
-proc lubnis::schematic::size {inverter key} {
+# The drawn cells hold the tank-hold form with a decoupled bias2 and no
+# degeneration, so any other design point is refused rather than netlisted
+# without its parts.
+proc lubnis::schematic::drawable {design} {
+  variable bottoms
+  variable undrawn
+  if {[dict get $design form] ne "tank_hold"} {
+    error "the schematic draws the tank_hold form, the design point is [dict get $design form]"
+  }
+  foreach part $undrawn {
+    if {[dict exists $design $part]} {
+      error "the schematic does not draw $part, which the design point names"
+    }
+  }
+  dict for {part bottom} $bottoms {
+    if {![dict exists $design $part]} {
+      error "the schematic draws $part, which the design point lacks"
+    }
+    if {[dict exists $design $part bottom] && [dict get $design $part bottom] ne $bottom} {
+      error "the schematic puts the bottom plate of $part on $bottom, the design point on [dict get $design $part bottom]"
+    }
+  }
+}
+
+proc lubnis::schematic::design {} {
   variable cache
-  variable problems
   variable root
   set path [lubnis::design::path $root]
+  set stamp [list $path [file mtime $path]]
+  if {![dict exists $cache $stamp]} {
+    set design [lubnis::design::load $path]
+    drawable $design
+    set cache [dict create $stamp $design]
+  }
+  dict get $cache $stamp
+}
+
+# Called from tcleval() in the device attributes. A Tcl error there leaves a
+# bare ? in the netlist and exit status 0, so a bad design point is returned
+# as ERROR and kept in problems for the netlisting script. A capacitor's
+# count defaults to one.
+proc lubnis::schematic::size {part key} {
+  variable problems
   try {
-    set stamp [list $path [file mtime $path]]
-    if {![dict exists $cache $stamp]} {
-      set cache [dict create $stamp [lubnis::design::load $path]]
+    set design [design]
+    if {$key eq "count" && ![dict exists $design $part count]} {
+      lubnis::design::size $design $part w
+      return 1
     }
-    lubnis::design::size [dict get $cache $stamp] inverter_pair $inverter $key
+    lubnis::design::size $design $part $key
   } on error message {
     if {$message ni $problems} {
       lappend problems $message

@@ -28,7 +28,6 @@ namespace eval lubnis::design {
         replica1_capacitor capacitor replica2_capacitor capacitor
         degeneration1 resistor degeneration2 resistor
     }
-    variable cells {inverter_pair {inverter1 pair inverter2 pair}}
 
     # sizes a kind may add, and what the sizer writes beside the parts
     variable options {capacitor {count bottom}}
@@ -40,7 +39,6 @@ namespace eval lubnis::design {
 proc lubnis::design::load {path} {
     variable forms
     variable optional
-    variable cells
     variable records
     set interpreter [interp create]
     try {
@@ -72,20 +70,9 @@ proc lubnis::design::load {path} {
             check $path $part $kind [dict get $design $part]
         }
     }
-    dict for {cell cell_parts} $cells {
-        if {![dict exists $design $cell]} {
-            error "$path has no $cell"
-        }
-        dict for {part kind} $cell_parts {
-            if {![dict exists $design $cell $part]} {
-                error "$path has no $cell $part"
-            }
-            check $path "$cell $part" $kind [dict get $design $cell $part]
-        }
-    }
     foreach key [dict keys $design] {
         if {$key ni {status form} && $key ni $records && ![dict exists $parts $key]
-                && ![dict exists $optional $key] && ![dict exists $cells $key]} {
+                && ![dict exists $optional $key]} {
             error "$path: $key is not a part of the $form form"
         }
     }
@@ -132,13 +119,11 @@ proc lubnis::design::check {path part kind sizes} {
     }
 }
 
-# Sizes of a drawn cell's part, and one size of it.
-proc lubnis::design::cell {design cell part} {
-    dict get $design $cell $part
-}
-
-proc lubnis::design::size {design cell part key} {
-    dict get $design $cell $part $key
+proc lubnis::design::size {design part key} {
+    if {![dict exists $design $part $key]} {
+        error "design has no $part $key"
+    }
+    dict get $design $part $key
 }
 
 proc lubnis::design::path {root} {

@@ -443,6 +443,63 @@ proc lubnis::nodal::operating {devices tables passives voltages} {
     dict create supply $supply devices $points
 }
 
+# INVERTERS
+# Each inverter's g_m, DC gain and current at the block's DC point, as the
+# pair bench measures them: g_m into a held output, gain against the output
+# conductance, current from vdd through the input PMOS. A cascoded side
+# passes gm (gm_c + gmb_c + gds_c)/(gm_c + gmb_c + gds_c + gds) and shows
+# gds gds_c/(gm_c + gmb_c + gds_c + gds) at the output.
+proc lubnis::nodal::inverters {design devices tables voltages} {
+    set found [dict create]
+    foreach device $devices {
+        if {[dict get $device kind] ni {nmos pmos}} {
+            continue
+        }
+        set point [bias $device $voltages]
+        set figures [lubnis::lookup::values [dict get $tables [dict get $device kind]] $point {gm gds gmb}]
+        set width [dict get $device w]
+        dict set found [string range [dict get $device name] 1 end] [dict create \
+            gm [expr {$width * [dict get $figures gm]}] gds [expr {$width * [dict get $figures gds]}] \
+            gmb [expr {$width * [dict get $figures gmb]}] \
+            body_at_source [expr {[lindex [dict get $device nodes] 2] eq [lindex [dict get $device nodes] 3]}] \
+            current [expr {abs([channel $tables $device $voltages])}]]
+    }
+    set cascoded [expr {[dict get $design form] eq "tank_hold"}]
+    set result [dict create]
+    foreach stage {1 2} {
+        set transconductance 0.0
+        set conductance 0.0
+        foreach side {n p} {
+            set input [dict get $found inverter${stage}_$side]
+            set gm [dict get $input gm]
+            set gds [dict get $input gds]
+            if {$stage == 1 && $cascoded} {
+                set cascode [dict get $found cascode1_$side]
+                set gmb [expr {[dict get $cascode body_at_source] ? 0.0 : [dict get $cascode gmb]}]
+                set through [expr {[dict get $cascode gm] + $gmb + [dict get $cascode gds]}]
+                set gm [expr {$gm * $through / ($through + $gds)}]
+                set gds [expr {$gds * [dict get $cascode gds] / ($through + $gds)}]
+            }
+            set transconductance [expr {$transconductance + $gm}]
+            set conductance [expr {$conductance + $gds}]
+        }
+        dict set result inverter$stage [dict create gm_ms [expr {1e3 * $transconductance}] \
+            gain [expr {$transconductance / $conductance}] \
+            current_ma [expr {1e3 * [dict get $found inverter${stage}_p current]}]]
+    }
+    return $result
+}
+
+proc lubnis::nodal::inverters_text {inverters vtune} {
+    set lines [list "INVERTERS at vtune $vtune (as the pair bench measures them)" \
+        [format "%-12s %10s %10s %10s" inverter gm_ms gain current_ma]]
+    dict for {name figures} $inverters {
+        lappend lines [format "%-12s %10.4g %10.4g %10.4g" $name \
+            [dict get $figures gm_ms] [dict get $figures gain] [dict get $figures current_ma]]
+    }
+    join $lines \n
+}
+
 # SMALL-SIGNAL ELEMENTS
 # g a b value, c a b value, l a b value, and gm out+ out- control+ control- value
 # for a current from out+ to out- through the element.
@@ -1393,6 +1450,9 @@ proc lubnis::nodal::main {root arguments} {
         set result [evaluate $design $condition $tables $transient]
         write $result $name $out "bin/lubnis model --nodal --corner [lindex $names 0]$flags"
         puts [report $result $name]
+        set low [lindex [dict get $result ends] 0]
+        set devices [devices [lubnis::netlist::block $design $condition]]
+        puts \n[inverters_text [inverters $design $devices $tables [dict get $result end $low voltages]] $low]
         return
     }
 

@@ -875,7 +875,7 @@ proc lubnis::rules::violations {design} {
         error "design form $form is not known"
     }
 
-    # parts of the form, optional parts, cells
+    # parts of the form, optional parts
     set parts {}
     dict for {part kind} [dict get $lubnis::design::forms $form] {
         lappend parts $part $kind [list $part]
@@ -883,11 +883,6 @@ proc lubnis::rules::violations {design} {
     dict for {part kind} $lubnis::design::optional {
         if {[dict exists $design $part]} {
             lappend parts $part $kind [list $part]
-        }
-    }
-    dict for {cell cell_parts} $lubnis::design::cells {
-        dict for {part kind} $cell_parts {
-            lappend parts "$cell $part" $kind [list $cell $part]
         }
     }
 

@@ -1220,13 +1220,6 @@ proc lubnis::size::design_text {design figures margins header calibration target
             lappend lines "    $part [list [sizes [dict get $design $part]]] \\"
         }
     }
-    foreach cell [dict keys $lubnis::design::cells] {
-        lappend lines "    $cell \{"
-        dict for {part sizes} [dict get $design $cell] {
-            lappend lines "        $part [list [sizes $sizes]]"
-        }
-        lappend lines "    \} \\"
-    }
     lappend lines "    predictions \{"
     lappend lines "        targets [list [dict get $targets path]]"
     lappend lines "        allowance [list [dict get $targets allowance]]"

@@ -28,8 +28,4 @@ dict create \
     vcp_source_resistor {w 0.69 l 4.46} \
     vcp_capacitor {w 12.1 l 12.1} \
     degeneration1 {w 0.69 l 2.0} \
-    degeneration2 {w 0.69 l 3.0} \
-    inverter_pair {
-        inverter1 {l 1.0 wn 26.0 wp 66.0 fingers_n 4 fingers_p 4}
-        inverter2 {l 1.0 wn 26.0 wp 66.0 fingers_n 4 fingers_p 4}
-    }
+    degeneration2 {w 0.69 l 3.0}

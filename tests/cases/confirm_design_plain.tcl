@@ -13,8 +13,4 @@ dict create \
     filter2_capacitor {w 17.2 l 17.2} \
     filter2_resistor {w 0.35 l 6.84} \
     varactor {w 160.0 l 4.1 fingers 8} \
-    tank_capacitor {w 28.1 l 28.1} \
-    inverter_pair {
-        inverter1 {l 1.0 wn 26.0 wp 66.0 fingers_n 4 fingers_p 4}
-        inverter2 {l 1.0 wn 26.0 wp 66.0 fingers_n 4 fingers_p 4}
-    }
+    tank_capacitor {w 28.1 l 28.1}

@@ -1,7 +1,7 @@
 dict create \
     status studied \
     form tank_hold \
-    inverter1 {l 0.5 wn 13.0 wp 33.0 fingers_n 2 fingers_p 2} \
+    inverter1 {l 0.5 wn 13.0 wp wide fingers_n 2 fingers_p 2} \
     cascode1 {l 0.5 wn 26.0 wp 66.0 fingers_n 4 fingers_p 4} \
     inverter2 {l 0.5 wn 13.0 wp 33.0 fingers_n 2 fingers_p 2} \
     replica1 {l 0.5 wn 6.5 wp 16.5 fingers_n 1 fingers_p 1} \
@@ -25,8 +25,4 @@ dict create \
     vcp_resistor {w 0.69 l 5.74} \
     vcp_diode {w 82.5 l 1.0 fingers 5} \
     vcp_source_resistor {w 0.69 l 4.46} \
-    vcp_capacitor {w 12.1 l 12.1} \
-    inverter_pair {
-        inverter1 {l 1.0 wn 26.0 wp wide fingers_n 4 fingers_p 4}
-        inverter2 {l 1.0 wn 26.0 wp 66.0 fingers_n 4 fingers_p 4}
-    }
+    vcp_capacitor {w 12.1 l 12.1}

@@ -2,29 +2,29 @@
 
 lubnis is a Tcl tool for sizing, drawing and signing off a grounded negative inductor for electrically small VHF receive antennas (20 to 200 MHz) on the SKY130 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5). The circuit is the gyrator of "A high-Q Tunable Grounded Negative Inductor for Small Antennas and Broadband Metamaterials" (NEWCAS 2015): two CMOS inverters in a ring, each input AC-coupled, with a varactor tank that the ring gyrates into a tunable negative inductance at the port. The specification is signoff/neg_inductor.limits.toml, a locked copy that the project never edits.
 
-The design point, design/neg_inductor.tcl, is written by the sizer (`make size`) from the targets in targets/neg_inductor.tcl, the embedded default: the tank-hold form of the design notes, a cascoded inverter 1 whose tank is held by resistor legs to a reference, replica bias nets for both filters and cascode bias branches, with the nodal model's predictions at every condition. The first cell built is inverter_pair, the two inverters of the gyrator inside one guard ring, drawn at the first cut whose sizes the design point keeps under its inverter_pair entry until the cell is redrawn with the cascodes. The schematic and the layout read them from there.
+The design point, design/neg_inductor.tcl, is written by the sizer (`make size`) from the targets in targets/neg_inductor.tcl, the embedded default: the tank-hold form of the design notes, a cascoded inverter 1 whose tank is held by resistor legs to a reference, replica bias nets for both filters and cascode bias branches, with the nodal model's predictions at every condition. The block is drawn in xschem as seven cells under the top cell neg_inductor, and every cell reads its sizes from the design point when it is netlisted (doc/benches.rst). inverter_pair, the two inverters of the gyrator inside one guard ring, is laid out at the design point (doc/inverter_pair.rst). The other layouts are not drawn yet.
 
-`lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). `lubnis model` and `lubnis stability` evaluate the paper's gyrator model and its stability with an antenna load, and `make paper-example` reproduces the paper's root loci (doc/paper_model.rst). `lubnis model --nodal` evaluates the design point on the nodal model of the ring (Z_in, tuning, poles, decay for a kick into every net, DC point) at any of the 25 conditions that the sizer will score (targets/conditions.toml: the three corners, the crossings and opposite passives, and each again with the kit's temperature law of res_xhigh_po), spread over worker processes. `make confirmation` and `make conditions` set it beside ngspice on the same netlist, and `make bench` times it against ngspice (doc/model.rst). `lubnis size` searches both forms of the ring on the model at all 25 conditions and at 3.5 sigma mismatch cases with a layout allowance on every net, and CI runs `lubnis size --check` on the committed point (doc/sizing.rst). The other cells and the block's benches are not built yet, and signoff/pending lists them.
+`lubnis tables` characterises both transistors and the varactor at every corner, and a lookup serves the tables (doc/tables.rst). `lubnis model` and `lubnis stability` evaluate the paper's gyrator model and its stability with an antenna load, and `make paper-example` reproduces the paper's root loci (doc/paper_model.rst). `lubnis model --nodal` evaluates the design point on the nodal model of the ring (Z_in, tuning, poles, decay for a kick into every net, DC point, each inverter's g_m) at any of the 25 conditions that the sizer scores (targets/conditions.toml: the three corners, the crossings and opposite passives, and each again with the kit's temperature law of res_xhigh_po), spread over worker processes. `make confirmation` and `make conditions` set it beside ngspice on the same netlist, and `make bench` times it against ngspice (doc/model.rst). `lubnis size` searches both forms of the ring on the model at all 25 conditions and at 3.5 sigma mismatch cases with a layout allowance on every net, and CI runs `lubnis size --check` on the committed point (doc/sizing.rst). The zin, tune and supply benches judge the specification's rows and the pair bench judges inverter_pair (doc/benches.rst). The pulse and large benches and the other layouts are not built yet, and signoff/pending lists them.
 
 | pin | direction | description |
 |---|---|---|
-| gate1 | input | inverter 1 input |
-| tank | output | inverter 1 output, the tank node of the gyrator |
-| gate2 | input | inverter 2 input |
-| port | output | inverter 2 output, the negative-inductor terminal |
-| vdd | supply | 3.3 V, n tap ring of the nwell |
-| vss | ground | 0 V, p tap ring around both inverters |
+| port | inout | negative-inductor terminal, AC-coupled to the antenna through at least 1 µF in every bench |
+| vtune | input | varactor control, 0 to 3.3 V |
+| vdd | supply | 3.3 V (3.0 to 3.6 V) |
+| vss | ground | 0 V |
 
-Each inverter is an nfet_g5v0d10v5 of 26 µm and a pfet_g5v0d10v5 of 66 µm, L = 1 µm, four fingers each. The cell is 654 µm² (the area that `signoff run` reports).
+The port must be driven from an ideal source or an antenna model. From a 50 Ω instrument the block oscillates.
 
 ## Commands
 
-    make        # builds the schematic netlist and the layout from the embedded design point, then runs signoff
+    make        # builds the schematic netlists and the layout from the embedded design point, then runs signoff
     make test   # tables, the paper example and stability grid, the numpy cross-checks, the sizer's
                 # check of the design point, the kept mismatch seeds, unit tests, the build from
                 # source and signoff run, ending with 'N passed, N failed'
 
 `.ci/run` installs what CI needs and runs `make test` with an empty HOME.
+
+`make benches-schematic` runs the zin, tune, supply and pair benches on the schematic at tt, ff_cold and ss_hot with `signoff sim` (doc/benches.rst).
 
 The tool is bin/lubnis.
 
@@ -38,7 +38,7 @@ The tool is bin/lubnis.
 | `lubnis stability ... lpos=H rpos=OHM [--json]` | polynomial, roots, Routh verdict, the paper's simplified conditions and the exact boundaries in L_pos and R_pos |
 | `lubnis paper-example` | the paper's root loci and boundaries (`make paper-example`, `make paper-figure` rewrites doc/paper_example.svg) |
 | `lubnis grid` | Routh against pulse transients of the paper model (`make stability-grid`) |
-| `lubnis model --nodal [--corner C] [--vdd V] [--linear] [--window NS] [--stop NS]` | the design point on the nodal model at one condition: \|L_neg\| at both vtune ends, R_neg, flatness, q_min, tuning ratio, current, poles, decay per net, DC point and saturation margins (`make model` at the three corners, `make model-crosscheck` hands the matrices to numpy); `--window` and `--stop` shorten the transient path |
+| `lubnis model --nodal [--corner C] [--vdd V] [--linear] [--window NS] [--stop NS]` | the design point on the nodal model at one condition: \|L_neg\| at both vtune ends, R_neg, flatness, q_min, tuning ratio, current, poles, decay per net, DC point, saturation margins and each inverter's g_m, gain and current as the pair bench measures them (`make model` at the three corners, `make model-crosscheck` hands the matrices to numpy); `--window` and `--stop` shorten the transient path |
 | `lubnis model --nodal --conditions A,B\|all [--jobs N]` | the same at many conditions on worker processes, a line a condition and the worst of each figure |
 | `lubnis confirm [--corners A,B\|all] [--benches op,zin,pulse]` | the design point as a netlist of kit devices in ngspice: operating point, zin, tune points and the pulse test at every net, at the corners or any of the 25 conditions |
 | `lubnis confirmation [--corners A,B\|all] [--rows all\|ac]` | the model's figures beside the simulated ones (`make confirmation` at the three corners, `make conditions` the AC and DC rows at all 25) |
@@ -80,6 +80,6 @@ numpy comes from PyPI when python3 lacks it (.ci/run installs it). CACE 2.13 com
 | checks/ | the project's own checks (the numpy cross-checks) |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | tests/ | tcltest suites, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ |
-| doc/ | design notes (inverter_pair, tables, paper model, nodal model) and the design review table |
+| doc/ | design notes (benches, inverter_pair, tables, paper model, nodal model, sizing) and the design review table |
 
 build/ holds everything that is built and is never committed.
