@@ -284,6 +284,6 @@ Each inverter's g_m is held at 0.8 times the design point's own prediction at ea
      - 44.7 / 20.9
      - 1.497
 
-The `signoff run` figures are those of the extracted inverter_pair with the schematic of cascode_bias. The model's g_m is within 4 % of both, and its gains (51.7 / 21.8 at tt, 67.1 / 24.0 at ff_cold, 43.4 / 20.5 at ss_hot) within 5 % of the schematic's. Gain and current are from the schematic runs, and the bounds are gain 1 at least 34.7, gain 2 at least 16.3 and the current at most 2.531 mA.
+The `signoff run` figures are those of the extracted inverter_pair with the schematic of cascode_bias. The model's g_m is within 4 % of both, and its gains (51.7 / 21.8 at tt, 67.1 / 24.0 at ff_cold, 43.4 / 20.5 at ss_hot) within 5 % of the schematic's. tests/pair_rows.test runs the pair bench on the schematic in ngspice at the three corners and holds g_m, gain and current of the model to it within 6 %. Gain and current are from the schematic runs, and the bounds are gain 1 at least 34.7, gain 2 at least 16.3 and the current at most 2.531 mA.
 
 With nfet_narrowed_inverter1 planted, g_m 1 at tt falls from 2.926 to 2.042 mS, and with nfet_narrowed_inverter2 g_m 2 falls from 3.351 to 1.986 mS (`signoff run`, faults). On the block's schematic the narrowed NMOS drives its output to a rail: the tank 1.44 to 1.52 V above bref, or the port 1.53 to 1.58 V above bias2. q_min then falls to 0.51 to 0.98 (inverter 1) and 0.34 to 0.47 (inverter 2) and flatness rises to 24 to 515 % at the three corners (`signoff sim ... zin --schematic` with each patch applied). The q_band catch waits for the drawn block, because signoff judges q_band on its extracted netlist.

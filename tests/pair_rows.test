@@ -9,6 +9,15 @@ namespace eval lubnis::test::pair_rows {
     variable corners {tt ff_cold ss_hot}
     variable supplies {3.0 3.6}
     variable predictions [dict create]
+    variable kit sky130A
+    variable agreement 0.06          ;# model against the pair bench in ngspice
+
+    foreach file {tables lookup passives spec} {
+        source [file join $root lib lubnis $file.tcl]
+    }
+    if {[info exists ::env(PDK)] && $::env(PDK) ne {}} {
+        set kit $::env(PDK)
+    }
 
     # HELPERS
     # The pair rows of the sign-off configuration as name -> {min|max value}.
@@ -98,6 +107,103 @@ namespace eval lubnis::test::pair_rows {
         }
         return {}
     }
+
+    # The pair bench on the schematic of the committed design point in
+    # ngspice at one corner, with the kit's models as lubnis confirm loads
+    # them and the configuration's options. A failed run or a figure that
+    # is not a number fails.
+    proc bench {corner} {
+        variable root
+        variable output
+        variable kit
+        variable configuration
+        set netlists [file join $output netlist]
+        if {![file exists [file join $netlists cascode_bias.spice]]} {
+            file mkdir [file join $output home]
+            foreach cell {inverter_pair cascode_bias} {
+                exec env -u LUBNIS_DESIGN HOME=[file join $output home] LUBNIS_NETLIST_DIR=$netlists \
+                    bash [file join $root xschem netlist.sh] $cell 2>@1
+            }
+        }
+        set channel [open $configuration]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^options = "([^"]*)"} $text -> options]} {
+            error "signoff/neg_inductor.toml has no \[spice\] options"
+        }
+        set condition [dict get [lubnis::spec::conditions $root] $corner]
+        set models [file join [lubnis::tables::models $kit] continuous]
+        set channel [open [file join $root benches pair.spice]]
+        set lines [split [read $channel] \n]
+        close $channel
+        set deck [list [lindex $lines 0] [lubnis::tables::header $condition $kit]]
+        foreach file {models_resistors models_capacitors} {
+            lappend deck ".include [file join $models $file.spice]"
+        }
+        lappend deck ".option $options" ".param vdd=[dict get $condition vdd]"
+        foreach cell {inverter_pair cascode_bias} {
+            lappend deck ".include [file join $netlists $cell.spice]"
+        }
+        lappend deck {*}[lrange $lines 1 end]
+
+        set folder [file join $output bench $corner]
+        file mkdir $folder
+        set channel [open [file join $folder run.spice] w]
+        puts $channel [join $deck \n]
+        close $channel
+        set here [pwd]
+        cd $folder
+        try {
+            set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b run.spice 2>@1} log]
+        } finally {
+            cd $here
+        }
+        set channel [open [file join $folder run.log] w]
+        puts $channel $log
+        close $channel
+        if {$status != 0 || [regexp -nocase {\merror\M} $log]} {
+            error "pair bench at $corner: ngspice failed in $folder"
+        }
+        set figures [dict create]
+        foreach name {gm1_ms gain1 gm2_ms gain2 idd_ma} {
+            if {![regexp -line "^$name = (\\S+)\$" $log -> value]
+                    || ![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+                error "pair bench at $corner: no number for $name"
+            }
+            dict set figures $name $value
+        }
+        return $figures
+    }
+
+    # Figures of the model off the bench's by more than the agreement, as
+    # figure, model and bench.
+    proc disagreements {model measured} {
+        variable agreement
+        set pairs [list gm1_ms [dict get $model inverter1 gm_ms] gain1 [dict get $model inverter1 gain] \
+            gm2_ms [dict get $model inverter2 gm_ms] gain2 [dict get $model inverter2 gain] \
+            idd_ma [expr {[dict get $model inverter1 current_ma] + [dict get $model inverter2 current_ma]}]]
+        set found {}
+        foreach {name value} $pairs {
+            set simulated [dict get $measured $name]
+            if {abs($value / $simulated - 1.0) > $agreement} {
+                lappend found [list $name [format %.4g $value] [format %.4g $simulated]]
+            }
+        }
+        return $found
+    }
+
+    # MODEL AGAINST THE PAIR BENCH
+    foreach corner $corners {
+        test pair_rows-0.$corner "the model's inverter figures agree with the pair bench at $corner" -body {
+            disagreements [predicted $corner] [bench $corner]
+        } -result {}
+    }
+
+    test pair_rows-0.swapped {inverter 1's figures against inverter 2's disagree, the pair current apart} -body {
+        set model [predicted tt]
+        set swapped [dict create inverter1 [dict get $model inverter2] inverter2 [dict get $model inverter1]]
+        lmap entry [disagreements $swapped [bench tt]] {lindex $entry 0}
+    } -result {gm1_ms gain1 gm2_ms gain2}
 
     # ROWS AGAINST THE DESIGN POINT
     foreach stage {1 2} {
