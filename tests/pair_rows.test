@@ -9,15 +9,10 @@ namespace eval lubnis::test::pair_rows {
     variable corners {tt ff_cold ss_hot}
     variable supplies {3.0 3.6}
     variable predictions [dict create]
-    variable kit sky130A
     variable agreement 0.06          ;# model against the pair bench in ngspice
+    variable netlists {}
 
-    foreach file {tables lookup passives spec} {
-        source [file join $root lib lubnis $file.tcl]
-    }
-    if {[info exists ::env(PDK)] && $::env(PDK) ne {}} {
-        set kit $::env(PDK)
-    }
+    uplevel #0 [list source [file join $root tests bench_run.tcl]]
 
     # HELPERS
     # The pair rows of the sign-off configuration as name -> {min|max value}.
@@ -109,68 +104,18 @@ namespace eval lubnis::test::pair_rows {
     }
 
     # The pair bench on the schematic of the committed design point in
-    # ngspice at one corner, with the kit's models as lubnis confirm loads
-    # them and the configuration's options. A failed run or a figure that
-    # is not a number fails.
+    # ngspice at one corner.
     proc bench {corner} {
-        variable root
         variable output
-        variable kit
-        variable configuration
-        set netlists [file join $output netlist]
-        if {![file exists [file join $netlists cascode_bias.spice]]} {
-            file mkdir [file join $output home]
-            foreach cell {inverter_pair cascode_bias} {
-                exec env -u LUBNIS_DESIGN HOME=[file join $output home] LUBNIS_NETLIST_DIR=$netlists \
-                    bash [file join $root xschem netlist.sh] $cell 2>@1
-            }
+        variable netlists
+        if {$netlists eq {}} {
+            set netlists [lubnis::test::bench_run::netlist [file join $output netlist] {inverter_pair cascode_bias}]
         }
-        set channel [open $configuration]
-        set text [read $channel]
-        close $channel
-        if {![regexp -line {^options = "([^"]*)"} $text -> options]} {
-            error "signoff/neg_inductor.toml has no \[spice\] options"
-        }
-        set condition [dict get [lubnis::spec::conditions $root] $corner]
-        set models [file join [lubnis::tables::models $kit] continuous]
-        set channel [open [file join $root benches pair.spice]]
-        set lines [split [read $channel] \n]
-        close $channel
-        set deck [list [lindex $lines 0] [lubnis::tables::header $condition $kit]]
-        foreach file {models_resistors models_capacitors} {
-            lappend deck ".include [file join $models $file.spice]"
-        }
-        lappend deck ".option $options" ".param vdd=[dict get $condition vdd]"
-        foreach cell {inverter_pair cascode_bias} {
-            lappend deck ".include [file join $netlists $cell.spice]"
-        }
-        lappend deck {*}[lrange $lines 1 end]
-
-        set folder [file join $output bench $corner]
-        file mkdir $folder
-        set channel [open [file join $folder run.spice] w]
-        puts $channel [join $deck \n]
-        close $channel
-        set here [pwd]
-        cd $folder
-        try {
-            set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b run.spice 2>@1} log]
-        } finally {
-            cd $here
-        }
-        set channel [open [file join $folder run.log] w]
-        puts $channel $log
-        close $channel
-        if {$status != 0 || [regexp -nocase {\merror\M} $log]} {
-            error "pair bench at $corner: ngspice failed in $folder"
-        }
-        set figures [dict create]
+        set figures [lubnis::test::bench_run::run pair $netlists $corner [file join $output bench $corner]]
         foreach name {gm1_ms gain1 gm2_ms gain2 idd_ma} {
-            if {![regexp -line "^$name = (\\S+)\$" $log -> value]
-                    || ![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
-                error "pair bench at $corner: no number for $name"
+            if {![dict exists $figures $name]} {
+                error "pair bench at $corner: no $name"
             }
-            dict set figures $name $value
         }
         return $figures
     }

@@ -135,6 +135,21 @@ proc lubnis::confirm::expected {benches} {
 }
 
 # DECK
+# The kit's transistor models at a condition with its resistors and MIM
+# capacitors.
+proc lubnis::confirm::kit_lines {condition kit} {
+    set models [file join [lubnis::tables::models $kit] continuous]
+    set lines [list [lubnis::tables::header $condition $kit]]
+    foreach file {models_resistors models_capacitors} {
+        set path [file join $models $file.spice]
+        if {![file readable $path]} {
+            error "kit $kit has no $file.spice at $models"
+        }
+        lappend lines ".include $path"
+    }
+    join $lines \n
+}
+
 proc lubnis::confirm::deck {title condition block benches kit} {
     variable vdd
     variable fixture
@@ -152,15 +167,7 @@ proc lubnis::confirm::deck {title condition block benches kit} {
         error "the pulse bench has no nets"
     }
     set supply [expr {[dict exists $condition vdd] ? [dict get $condition vdd] : $vdd}]
-    set models [file join [lubnis::tables::models $kit] continuous]
-    set lines [list "* $title" [lubnis::tables::header $condition $kit]]
-    foreach file {models_resistors models_capacitors} {
-        set path [file join $models $file.spice]
-        if {![file readable $path]} {
-            error "kit $kit has no $file.spice at $models"
-        }
-        lappend lines ".include $path"
-    }
+    set lines [list "* $title" [kit_lines $condition $kit]]
     lappend lines ".option rshunt=1e12 wnflag=1" ".option method=trap" {} [string trim $block] {}
 
     lappend lines "* SUPPLIES" "vdd vdd 0 $supply" "vss vss 0 0" "vtune vtune 0 0" {}
