@@ -9,16 +9,22 @@ foreach file {tables lookup passives spec ngspice netlist confirm} {
     source [file join $lubnis::test::bench_run::root lib lubnis $file.tcl]
 }
 
-# The sign-off configuration's own simulation options.
+# The sign-off configuration's own simulation options, from its [spice]
+# table.
 proc lubnis::test::bench_run::options {} {
     variable root
-    set channel [open [file join $root signoff neg_inductor.toml]]
-    set text [read $channel]
+    set path [file join $root signoff neg_inductor.toml]
+    set channel [open $path]
+    set lines [split [read $channel] \n]
     close $channel
-    if {![regexp -line {^options = "([^"]*)"} $text -> options]} {
-        error "signoff/neg_inductor.toml has no \[spice\] options"
+    set section {}
+    foreach line $lines {
+        regexp {^\s*\[([^\]]+)\]\s*$} $line -> section
+        if {$section eq "spice" && [regexp {^\s*options\s*=\s*"([^"]*)"} $line -> options]} {
+            return $options
+        }
     }
-    return $options
+    error "$path has no \[spice\] options"
 }
 
 # Netlists cells of the schematic into a folder with the committed design

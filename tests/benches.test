@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] lib lubnis spec.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tests bench_run.tcl]
 
 namespace eval ::benches {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -29,20 +29,7 @@ namespace eval ::benches {
     dict lappend names supply idd_ma
 
     # SIGN-OFF OPTIONS
-    proc spice_options {path} {
-        set channel [open $path]
-        set lines [split [read $channel] \n]
-        close $channel
-        set section {}
-        foreach line $lines {
-            regexp {^\s*\[([^\]]+)\]\s*$} $line -> section
-            if {$section eq "spice" && [regexp {^\s*options\s*=\s*"([^"]*)"} $line -> options]} {
-                return $options
-            }
-        }
-        error "$path has no \[spice\] options"
-    }
-    variable options [spice_options [file join $root signoff neg_inductor.toml]]
+    variable options [lubnis::test::bench_run::options]
 
     # DECK AND RUN
     proc deck {bench reference} {

@@ -24,7 +24,7 @@ namespace eval lubnis::test::pair_rows {
         set text [read $channel]
         close $channel
         set found [dict create]
-        foreach table [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+        foreach table [regexp -all -inline -indices {\[\[spec\]\]} $text] {
             set start [lindex $table 1]
             set rest [string range $text [expr {$start + 1}] end]
             if {[regexp -indices {\n\[} $rest end]} {
