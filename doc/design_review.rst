@@ -166,6 +166,11 @@ The second round of the design review worked cases on a stand-in of the cascoded
      - serious
      - The allowance covers every pulsed net, and decay is the worse of two allowance levels.
      - Decay in the search and in the finalist's transients is the worse of the first level (plates and 10 fF) and the second (15 fF more on every pulsed net). The finalist missed only at the second level (bias1 past 250 ns at ss, 85 °C, 3.0 V), and one repair move closed it (doc/sizing.rst).
+   * - R28
+     - vtune above vdd forward-biases the varactor's junctions to its well.
+     - serious
+     - The README limits vtune to 0.3 V above vdd, ramps included.
+     - Stated only. The power-up bench, which prints vtune's current, is not built (lubnis:benches).
 
 Cases of the second reading
 ---------------------------

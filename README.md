@@ -8,8 +8,8 @@ The design point, design/neg_inductor.tcl, is written by the sizer (`make size`)
 
 | pin | direction | description |
 |---|---|---|
-| port | inout | negative-inductor terminal, AC-coupled to the antenna through at least 1 µF in every bench |
-| vtune | input | varactor control, 0 to 3.3 V |
+| port | inout | negative-inductor terminal, AC-coupled to the antenna through at least 1 µF in every bench. The figures hold with no capacitance from the port to vss beyond the block's own. The port's own capacitance already resonates with \|L_neg\| just above the band, so a pad's capacitance there (ESD protection included) fails flatness at the high-inductance end |
+| vtune | input | varactor control, 0 to 3.3 V. vtune must not exceed vdd by more than 0.3 V, during power-up and power-down as well. The varactor's p+ source and drain on vtune sit in its n-well on vdd, and further above vdd that junction is forward-biased (a latch-up trigger that also feeds current into vdd). vtune must be a low impedance at RF, decoupled to vss at the pin. At the high-inductance end the varactor's capacitance runs from the tank to vtune, so a resistive source with no capacitor at the pin lowers \|L_neg\| and Q there, which fails the tuning ratio and q_band and can fail flatness |
 | vdd | supply | 3.3 V (3.0 to 3.6 V) |
 | vss | ground | 0 V |
 
@@ -48,7 +48,7 @@ The tool is bin/lubnis.
 | `lubnis mismatch [--corners A,B] [--seeds 1-200\|N,N] [--benches op,zin]` | mismatch samples of the design point, one `.option seed` card a sample with the kit's mismatch switch on (`make mismatch`, `make mismatch-kept` for the seeds kept in signoff/neg_inductor.toml) |
 | `lubnis bench [--jobs N] [--repeats N]` | the model at the 25 conditions in one process and on workers against ngspice's op and zin, times and ratios (`make bench`) |
 
-The model uses R_neg = -1/(g_m^2 R_p). The paper's Eq. (3) prints -1/(g_m R_p), which has no unit of resistance.
+The model uses R_neg = -1/(g_m^2 R_p). The paper's Eq. (3) prints -1/(g_m R_p), which has no unit of resistance. This R_neg is the series element of the paper's Fig. 2 network. The benches, the nodal model and the load of the specification's decay row read R_neg of the block as Re Z_in at 100 MHz at each vtune end instead, so the decay row's R_pos is half of that reading. The two readings differ widely. With R_pos at half the series R_neg of the Fig. 2 network fitted to Z_in over 20 to 200 MHz, the pulse into bias1 decays more slowly than 200 ns.
 
 ## Tools
 
