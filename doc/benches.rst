@@ -65,7 +65,7 @@ The port is driven from an ideal current source through the 1 µF fixture, and Z
      - gm1_ms, gm2_ms, gain1, gain2, idd_ma
      - trip points, input capacitance at 100 MHz
 
-zin sweeps 20 to 200 MHz in 1 MHz steps, so 20, 50, 100 and 200 MHz are sweep points. rneg is Re Z_in at 100 MHz at each vtune end. The nodal model reads R_neg the same way, and the decay row's load in the nodal model and in the pulse test of `lubnis confirm` takes R_pos as half of it. It is not the series R_neg of the paper's Fig. 2 network fitted to Z_in, which differs widely. With R_pos at half that fitted value, the pulse into bias1 decays more slowly than 200 ns. The supply bench reads the inverter currents from the devices of the schematic, which signoff renumbers in an extracted netlist, so those two figures must move to another probe when neg_inductor is laid out.
+zin sweeps 20 to 200 MHz in 1 MHz steps, so 20, 50, 100 and 200 MHz are sweep points. The nodal model reads R_neg as rneg does, and the decay row's load in the nodal model and in the pulse test of `lubnis confirm` takes R_pos as half of it. It is not the series R_neg of the paper's Fig. 2 network fitted to Z_in, which differs widely. With R_pos at half that fitted value, the pulse into bias1 decays more slowly than 200 ns. The supply bench reads the inverter currents from the devices of the schematic, which signoff renumbers in an extracted netlist, so those two figures must move to another probe when neg_inductor is laid out.
 
 The pair bench biases the cascodes of inverter 1 from the block's own cascode_bias cell on a supply of its own, so its current is the pair's alone. Its trip-point search holds each output at its estimate and takes the input where the output current crosses zero, for the cascoded inverter 1 as for inverter 2.
 
